@@ -1,0 +1,55 @@
+RTL := rtl/coqslope_ctrl.sv rtl/coqslope_ctrl_cosim.sv
+LOGIC := build/logic
+
+.PHONY: all build logic-bench test clean sim check
+
+all: build
+
+# CO-SIMULATION LIBRARY
+# vlnggen names its output after the first argument ending in .v, so the
+# wrapper goes in through a link with that suffix.
+build: $(LOGIC)/coqslope_ctrl_cosim.so
+
+$(LOGIC)/coqslope_ctrl_cosim.so: $(RTL)
+	rm -rf $(LOGIC)/cosim
+	mkdir -p $(LOGIC)/cosim
+	ln -s ../../../rtl/coqslope_ctrl_cosim.sv $(LOGIC)/cosim/coqslope_ctrl_cosim.v
+	cd $(LOGIC)/cosim && ngspice vlnggen -- -Wall -j 1 --top-module coqslope_ctrl_cosim \
+		../../../rtl/coqslope_ctrl.sv coqslope_ctrl_cosim.v > vlnggen.log 2>&1
+	test -f $(LOGIC)/cosim/coqslope_ctrl_cosim.so || { cat $(LOGIC)/cosim/vlnggen.log >&2; exit 1; }
+	cp $(LOGIC)/cosim/coqslope_ctrl_cosim.so $@
+
+# LOGIC BENCH
+# Verilator prints its own line on $finish, so only the result line is
+# passed to stdout.
+$(LOGIC)/bench/Vtb: $(RTL) tb/tb.sv tb/analog_model.sv
+	rm -rf $(LOGIC)/bench
+	mkdir -p $(LOGIC)/bench
+	verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style -Wno-ZERODLY -j 1 --timescale 1ns/1ps --top-module tb \
+		--Mdir $(LOGIC)/bench -o Vtb rtl/coqslope_ctrl.sv tb/analog_model.sv tb/tb.sv \
+		> $(LOGIC)/bench/build.log 2>&1 || { cat $(LOGIC)/bench/build.log >&2; exit 1; }
+
+logic-bench: $(LOGIC)/bench/Vtb
+	$(LOGIC)/bench/Vtb +verilator+seed+1 > $(LOGIC)/bench/run.log
+	grep '^failures = ' $(LOGIC)/bench/run.log
+
+# MEASUREMENT TESTS
+test:
+	python3 -m pytest -q tests
+
+clean:
+	rm -rf $(LOGIC)
+
+# MAIN JOB
+# One conversion at 5 uA at the typical corner, without the mismatch samples.
+sim: build
+	signoff sim signoff/coqslope.toml conv --corner tt --at iin=5u --samples 0
+
+# CI
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: build test
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done

@@ -1,0 +1,24 @@
+coqslope conversion of one frame
+.include spice/coqslope_core.spice
+
+.include bench/chain_fixture.spice
+
+* POWER-DOWN PIN
+vpd pdsrc 0 0
+
+.save v(drdy) v(ovr) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xcore.busy) v(xcore.out) v(xcore.sigs) i(vdda)
+.tran 10n 45.5u
+.csparam vhalf={vddd/2}
+
+.control
+run
+meas tran tframe when v(xcore.busy)=$&vhalf rise=1
+meas tran tint when v(xcore.sigs)=$&vhalf fall=1
+meas tran vout_int_v find v(xcore.out) at=$&tint
+meas tran iavg avg i(vdda) from=$&tframe to=45.2u
+let ivdda_ua = -iavg*1e6
+print vout_int_v ivdda_ua
+linearize v(drdy) v(ovr) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+wrdata conv.txt v(drdy) v(ovr) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+.endc
+.end

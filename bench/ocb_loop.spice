@@ -1,0 +1,89 @@
+front end loop gain, ocb2 loaded by mirror4
+
+* SUPPLIES
+vvdda VDDA 0 {vdd}
+vvddd VDDD 0 {vdd}
+
+* CONTROL LEVELS
+vlow low 0 0
+vhigh high 0 {vdd}
+xinvpd high 0 0 VDDD VDDD PD sky130_fd_sc_hd__inv_1
+xinvpdb low 0 0 VDDD VDDD PD_B sky130_fd_sc_hd__inv_1
+xinvsigs low 0 0 VDDD VDDD SIGS sky130_fd_sc_hd__inv_1
+xinvsigsb high 0 0 VDDD VDDD SIGS_B sky130_fd_sc_hd__inv_1
+
+* REFERENCE
+iiref 0 IREF 10u
+riref IREF 0 1G
+
+* HOLD AND ELECTRODE
+vhsrc hsrc 0 0.35
+rhold hsrc hold 1k
+iel hold IIN 0
+rel IIN hold 10Meg
+cel IIN hold 50p
+* Without the electrode only its 50 pF is removed. Its 10 Mohm is kept as the only DC
+* path that pins X, so the operating point cannot converge to a false state.
+itest 0 IIN dc 0 ac 1
+
+* FRONT END
+xbias IREF VCM DUMP NB NC PB PC PD PD_B VDDA 0 bias
+xocb2 IIN hold IOUT PD PD_B NB NC PB PC VDDA 0 ocb2
+xmirror4 IOUT SUM DUMP SIGS SIGS_B PD PD_B NB NC PB PC VDDA 0 mirror4
+vsum SUM 0 {0.7*vdd}
+
+* VOLTAGE INJECTION
+* The loop is opened at the gate of MN1 (node d), whose only load is that gate. A
+* 1 F coupling capacitor leaves the operating point alone and forces d in the AC run.
+vforce force 0 dc 0 ac 0
+cforce force xocb2.d 1e-18
+
+.control
+let cases = 4
+let iin_case = 0*vector(4)
+let iin_case[2] = 10u
+let iin_case[3] = 10u
+let cel_case = 0*vector(4)
+let cel_case[0] = 50p
+let cel_case[2] = 50p
+let cel_case[1] = 1e-18
+let cel_case[3] = 1e-18
+let k = 0
+while k < cases
+  let ival = iin_case[k]
+  let cval = cel_case[k]
+  alter @iel[dc] = $&ival
+  alter cel = $&cval
+
+  * follower gain from B to d, loop closed
+  alter @itest[acmag] = 1
+  alter @vforce[acmag] = 0
+  alter cforce = 1e-18
+  ac dec 20 1 1G
+  let follower = v(xocb2.d)/v(xocb2.b)
+  set closedplot = $curplot
+
+  * response of B to a forced d
+  alter @itest[acmag] = 0
+  alter @vforce[acmag] = 1
+  alter cforce = 1
+  ac dec 20 1 1G
+  let loop = -{$closedplot}.follower*v(xocb2.b)/v(xocb2.d)
+  let loop_db = db(loop)
+  let loop_deg = 180/pi*cph(loop)
+
+  let ugf = -1
+  meas ac ugf when loop_db=0 cross=last
+  if ugf > 0
+    meas ac phase_ugf find loop_deg at=$&ugf
+    let pm = 180 + phase_ugf
+    echo "pm_deg = $&pm"
+    echo "ugf_hz = $&ugf"
+  else
+    echo "pm_deg = missing"
+    echo "ugf_hz = missing"
+  end
+  let k = k + 1
+end
+.endc
+.end

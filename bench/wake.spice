@@ -1,0 +1,17 @@
+coqslope first conversions after power-down
+.include spice/coqslope_core.spice
+
+.include bench/chain_fixture.spice
+
+* POWER-DOWN PIN
+vpd pdsrc 0 pwl(0 {vddd} 1.03u {vddd} 1.031u 0)
+
+.save v(drdy) v(ovr) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xcore.busy) v(pdpin) v(xcore.out) v(xcore.sigs)
+.tran 10n 86.3u
+
+.control
+run
+linearize v(drdy) v(ovr) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(pdpin) v(xcore.busy)
+wrdata wake.txt v(drdy) v(ovr) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(pdpin) v(xcore.busy)
+.endc
+.end

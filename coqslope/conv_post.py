@@ -1,0 +1,44 @@
+import os
+import sys
+from pathlib import Path
+
+from coqslope.measure import extract_codes, read_wrdata
+
+LSB_CURRENT = 39.0625e-9
+CHANNELS = ["drdy", "ovr"] + [f"d{bit}" for bit in range(7, -1, -1)]
+
+
+def frame_codes(path, vdd):
+    time, columns = read_wrdata(path, CHANNELS)
+    bits = [columns[f"d{bit}"] for bit in range(8)]
+    return extract_codes(time, columns["drdy"], bits, columns["ovr"], vdd)
+
+
+def ideal_code(current):
+    return min(max(round(current / LSB_CURRENT), 0), 255)
+
+
+def environment_number(name):
+    text = os.environ.get(name)
+    if text is None:
+        raise ValueError(f"{name} is not set")
+    return float(text.lower().replace("u", "e-6").replace("n", "e-9"))
+
+
+def main():
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    current = environment_number("SIGNOFF_IIN")
+    vdd = environment_number("SIGNOFF_VDDD")
+    codes = frame_codes(run / "conv.txt", vdd)
+    _, code, over = codes[0]
+    print(f"code = {code}")
+    print(f"ovr = {int(over)}")
+    print(f"error_codes = {abs(code - ideal_code(current))}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ValueError as error:
+        print(f"conv: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan of the macro was reviewed before any circuit was drawn. Reviewers who had no part in the plan were given the requirements and the plan, worked concrete cases through it, and reported the faults that they could show. A second reading of the plan against the requirements added cases P1 and P2. The table keeps each fault, its fix and the bench or run that covers it. Where a cover is not built yet, it is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 10 uA reference with only 10 Mohm beside it loses V(IREF)/10 Mohm, so the rundown current is 0.65 % low and a 9 uA conversion reads up to 1.8 codes high.
+     - serious
+     - The reference is specified with at least 1 Gohm beside it, and the IREF diode is an nfet_01v8_lvt. The pin sits at 0.59 to 0.66 V over the corners (bias block, schematic), so the loss is below 0.007 %.
+     - conv at 9 uA (the benches feed IREF with 1 Gohm in parallel)
+   * - R2
+     - With the 50 pF electrode the loop is slow and Rin at 10 kHz rises, and without it the second pole moves above node C's pole, so the front-end loop rings or oscillates.
+     - serious
+     - Loop equations in the plan, I = 2 uA, G of at least 0.43 mS, Cc of about 17 pF, 20 pF of MIM at the input as the least load, and a fast node C.
+     - ocb_loop (Iin 0 and 10 uA, with and without the electrode), fe_rin
+   * - R3
+     - The ratio errors of M2/M3 and of the 4:1 mirror act on I + Iin and add linearly, so with small devices the worst of ten mismatch samples at 5 uA exceeds 6 codes.
+     - serious
+     - I lowered to 2 uA, long matched devices in separate instances, and chopping of the mirrors as a fallback.
+     - conv_mismatch (pending until the mismatch run is made)
+   * - R4
+     - At ss_cold VCM is 1.13 V, so an NMOS reset switch is off and a transmission gate is slow. The residue of one frame shifts the next.
+     - serious
+     - The reset switch is led by a pfet_01v8_lvt of at most 4.5 kohm at ss_cold, and the reset lasts 14 cycles.
+     - opamp and reset switch scratch runs, conv at ss_cold, an over-range frame followed by a 5 uA frame (make target)
+   * - R5
+     - With PD seen only through a synchronizer, a stopped clock, a short PD pulse or PD just before the 256th decision left the logic mid-frame or reporting a killed frame.
+     - serious
+     - PD and RST_N preset the synchronizer and force POWERDOWN asynchronously, release through two flops, and a cut frame loads neither DOUT nor DRDY.
+     - logic bench (pd with the clock stopped, 30 ns pulse, pd two cycles before the 256th decision, rst_n likewise)
+   * - R6
+     - DUMP up to VCM + 0.3 V pushes mirror4's PMOS cascode out of saturation while dumped, and it returns charge at each integrate start.
+     - moderate
+     - DUMP is 0.6 VDDA from its own divider of 20 kohm source resistance, 0.16 to 0.2 V below VCM (bias block, schematic).
+     - path_dc, conv
+   * - R7
+     - Frame 0 started 5.1 to 5.3 us after release, later than the wake-up row allows.
+     - moderate
+     - Frame 0 starts on the 50th rising edge after the release edge.
+     - logic bench (wake-up delay), wake (release-to-frame delay printed)
+   * - R8
+     - DRDY was both a strobe on a changed code and a strobe every frame, so a host stalls at a constant input.
+     - moderate
+     - One DRDY per completed frame.
+     - logic bench (three frames each of code 0, code 255 and count 256)
+   * - R9
+     - pfet_01v8_hvt headers leak about 4 nA/um at ff_hot, so five of them reach the power-down limit.
+     - moderate
+     - NMOS footers or long or stacked off devices, and a line per block in the pd bench.
+     - pd (total and per block)
+   * - R10
+     - The plan's run times came to about 40 minutes of CI against a 30-minute aim.
+     - moderate
+     - One frame of at most 3 CPU-minutes at ss_cold, two wake frames in CI, faults aimed at short benches.
+     - conv at ss_cold timed, whole CI timed (README)
+   * - R11
+     - A model swept over exactly 0 to 10 uA cannot find the edges of codes 0 and 255 and reports missing codes.
+     - moderate
+     - The model sweeps -0.2 to 10.3 uA, and 10 uA reads 255 with OVR.
+     - model (pending)
+   * - R12
+     - The plan took a gm/Id for M1 above the weak-inversion limit.
+     - moderate
+     - gm1 at most I/(n UT).
+     - ocb_loop, fe_rin
+   * - R13
+     - After power-down B re-slews across Cc for microseconds of the 5 us before frame 0.
+     - moderate
+     - X stays at VHOLD and B is held near its working level in power-down.
+     - wake
+   * - P1
+     - Power-down lasting microseconds in a bench hides charge left on floating gates. B floating on Cc drifts 0.6 V in 10 ms, and a floating node C can turn M3 on after milliseconds and exceed the power-down limit.
+     - serious
+     - pd and wake start from an operating point solved with PD asserted, which stands for a long power-down, and every gate of every block is driven in power-down.
+     - pd, wake
+   * - P2
+     - No bench moved VHOLD from 0.35 V. At 0.30 V M3's Vds shrinks towards saturation at 10 uA, and at 0.45 V M1 loses Vds, so path_dc and fe_rin can pass at nominal and fail inside the pin's range.
+     - moderate
+     - fe_rin, path_dc and ocb_loop also run at VHOLD of 0.30 and 0.45 V at every corner with the same limits, as rows of the project's own configuration.
+     - rows rin_vhold, inl_path_vhold, ocb_pm_vhold

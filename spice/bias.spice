@@ -1,0 +1,62 @@
+.subckt bias IREF VCM DUMP NB NC PB PC PD PD_B VDDA VSSA
+
+* REFERENCE DIODE
+xmref0 IREF IREF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ eight units against the rundown's one
+xmref1 IREF IREF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit
+xmref2 IREF IREF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit
+xmref3 IREF IREF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit
+xmref4 IREF IREF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit
+xmref5 IREF IREF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit
+xmref6 IREF IREF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit
+xmref7 IREF IREF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit
+xmpass IREF PD_B NB VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parts the bus from the diode in power-down
+xmnboff NB PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ bus low in power-down
+
+* PMOS CASCODE GATE
+xmpcsink PC NB VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit
+xmpcdiode PC PC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ quarter unit width sets the wide-swing margin
+xmpcoff PC PD_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ bus high in power-down
+
+* NMOS CASCODE GATE
+xmncsrc NC PC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copies the PC leg, so NC needs no PB
+xmncstack NC NC ncmid VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ cascode replica
+xmncbottom ncmid ncmid VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror replica, so outputs see Vds = Vgs
+xmncoff NC PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ bus low in power-down
+
+* PMOS MIRROR GATE
+xmpbsink pbsink NB VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit
+xmpbsinkcas PB NC pbsink VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit cascode, holds the sink at Vds = Vgs
+xmpbcas PB PC pbmid VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit cascode
+xmpbdiode pbmid PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit, same drain voltage as every output
+xmpboff PB PD_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ bus high in power-down
+
+* VCM DIVIDER
+xrvcm0 VDDA vcm1 VSSA sky130_fd_pr__res_high_po w=0.35 l=30  $ ten equal units, 28 kohm each, tap at 0.7
+xrvcm1 vcm1 vcm2 VSSA sky130_fd_pr__res_high_po w=0.35 l=30
+xrvcm2 vcm2 VCM VSSA sky130_fd_pr__res_high_po w=0.35 l=30
+xrvcm3 VCM vcm4 VSSA sky130_fd_pr__res_high_po w=0.35 l=30
+xrvcm4 vcm4 vcm5 VSSA sky130_fd_pr__res_high_po w=0.35 l=30
+xrvcm5 vcm5 vcm6 VSSA sky130_fd_pr__res_high_po w=0.35 l=30
+xrvcm6 vcm6 vcm7 VSSA sky130_fd_pr__res_high_po w=0.35 l=30
+xrvcm7 vcm7 vcm8 VSSA sky130_fd_pr__res_high_po w=0.35 l=30
+xrvcm8 vcm8 vcm9 VSSA sky130_fd_pr__res_high_po w=0.35 l=30
+xrvcm9 vcm9 vcmfoot VSSA sky130_fd_pr__res_high_po w=0.35 l=30
+xmvcmfoot vcmfoot PD_B VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ footer
+xcvcm0 VCM VSSA sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 10 pF in all, absorbs comparator kickback
+xcvcm1 VCM VSSA sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* DUMP DIVIDER
+xrdump0 VDDA dump1 VSSA sky130_fd_pr__res_high_po w=0.35 l=17.5  $ five equal units, tap at 0.6, 20 kohm source resistance
+xrdump1 dump1 DUMP VSSA sky130_fd_pr__res_high_po w=0.35 l=17.5
+xrdump2 DUMP dump3 VSSA sky130_fd_pr__res_high_po w=0.35 l=17.5
+xrdump3 dump3 dump4 VSSA sky130_fd_pr__res_high_po w=0.35 l=17.5
+xrdump4 dump4 dumpfoot VSSA sky130_fd_pr__res_high_po w=0.35 l=17.5
+xmdumpfoot dumpfoot PD_B VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ footer, wide so its drop stays under 2 mV
+xcdump DUMP VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 2 pF holds DUMP through steering edges
+
+* WIRE LOADS
+cwnb NB VSSA 100f  $ bus to every block
+cwnc NC VSSA 100f  $ bus to every block
+cwpb PB VSSA 100f  $ bus to every block
+cwpc PC VSSA 100f  $ bus to every block
+.ends bias
