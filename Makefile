@@ -1,5 +1,7 @@
 RTL := rtl/coqslope_ctrl.sv rtl/coqslope_ctrl_cosim.sv
 LOGIC := build/logic
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 
 .PHONY: all build logic-bench test clean sim check
 
@@ -53,3 +55,14 @@ check: build test
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# LONG RUNS
+# Runs too long for CI, at every corner; each log under runs/ is the record.
+LONG_RUNS := wake3 overrange clock_stopped
+
+.PHONY: long $(LONG_RUNS)
+
+long: $(LONG_RUNS)
+
+$(LONG_RUNS): build
+	signoff sim runs/long.toml $@ --samples 0 | tee runs/$@.log

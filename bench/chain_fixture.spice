@@ -14,7 +14,6 @@ iref 0 irefpin 10u
 rref irefpin 0 1g
 
 * CLOCK AND RESET
-vclk clksrc 0 pulse(0 {vddd} 0 1n 1n 49n 100n)
 rclk clksrc clkpin 50
 vrst rstsrc 0 pwl(0 0 230n 0 231n {vddd})
 rrst rstsrc rstpin 50

@@ -3,7 +3,8 @@ coqslope conversion of one frame
 
 .include bench/chain_fixture.spice
 
-* POWER-DOWN PIN
+* CLOCK AND POWER-DOWN
+vclk clksrc 0 pulse(0 {vddd} 0 1n 1n 49n 100n)
 vpd pdsrc 0 0
 
 .save v(drdy) v(ovr) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xcore.busy) v(xcore.out) v(xcore.sigs) i(vdda)

@@ -48,12 +48,14 @@ let cel_case[0] = 50p
 let cel_case[2] = 50p
 let cel_case[1] = 1e-18
 let cel_case[3] = 1e-18
+
 let k = 0
 while k < cases
   let ival = iin_case[k]
   let cval = cel_case[k]
   alter @iel[dc] = $&ival
   alter cel = $&cval
+  echo "case: iin $&ival A, electrode capacitance $&cval F"
 
   * follower gain from B to d, loop closed
   alter @itest[acmag] = 1
@@ -72,10 +74,14 @@ while k < cases
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
 
+  * A failed measure keeps its old value, so both are preset to impossible values.
   let ugf = -1
+  let phase_ugf = 1e9
   meas ac ugf when loop_db=0 cross=last
   if ugf > 0
     meas ac phase_ugf find loop_deg at=$&ugf
+  end
+  if phase_ugf < 1e8
     let pm = 180 + phase_ugf
     echo "pm_deg = $&pm"
     echo "ugf_hz = $&ugf"

@@ -41,7 +41,8 @@ let offset = isum[0]*1e9
 echo "gain = $&gain"
 echo "offset_na = $&offset"
 
-* OUTPUT AT BOTH ENDS OF THE DUMP WINDOW
+* OUTPUT AT THE LOW END OF THE DUMP WINDOW
+* The top of the window is VCM itself, the sweep above.
 op
 let vlow = v(VCM) - 0.3
 alter vsum dc = $&vlow

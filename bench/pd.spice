@@ -4,7 +4,8 @@ coqslope power-down supply current
 .param iin=0
 .include bench/chain_fixture.spice
 
-* POWER-DOWN PIN
+* CLOCK AND POWER-DOWN
+vclk clksrc 0 pulse(0 {vddd} 0 1n 1n 49n 100n)
 vpd pdsrc 0 {vddd}
 
 * BLOCK BY BLOCK

@@ -29,8 +29,12 @@ def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     current = environment_number("SIGNOFF_IIN")
     vdd = environment_number("SIGNOFF_VDDD")
-    codes = frame_codes(run / "conv.txt", vdd)
-    _, code, over = codes[0]
+    name = sys.argv[1] if len(sys.argv) > 1 else "conv.txt"
+    frame = int(sys.argv[2]) if len(sys.argv) > 2 else 0
+    codes = frame_codes(run / name, vdd)
+    for index, (_, code, over) in enumerate(codes):
+        print(f"frame{index}_code = {code}")
+    _, code, over = codes[frame]
     print(f"code = {code}")
     print(f"ovr = {int(over)}")
     print(f"error_codes = {abs(code - ideal_code(current))}")

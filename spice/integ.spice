@@ -1,7 +1,7 @@
 .subckt integ SUM OUT VCM RST_B PD PD_B NB NC PB PC VDDA VSSA
 
 * INPUT PAIR
-xmtail tail NB VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 12.5 uA, short L keeps the NB bus load small
+xmtail tail NB VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ about 12 uA, short L keeps the NB bus load small
 xminm mirror SUM tail VSSA sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ standard Vt matches better than lvt, 0.75 mV pair sigma
 xminp first VCM tail VSSA sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ matches xminm
 xmloadd mirror mirror VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt for headroom at ss_cold, low gm keeps its mismatch small
@@ -44,8 +44,8 @@ xcf21 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xmreset SUM RST_B OUT VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ lvt, only 1.13 V of gate drive at ss_cold
 
 * POWER-DOWN
-xmpdmirror mirror PD_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpdfirst first PD_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpdmirror mirror PD_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long, so it leaks little in operation
+xmpdfirst first PD_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the output device off
 xmpdout OUT PD_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ OUT and, through the reset switch, SUM go to VDDA
 
 * WIRE LOADS

@@ -1,21 +1,21 @@
 .subckt strongarm INP INN CLKC DEC PD PD_B VDDA VSSA
 
 * INPUT PAIR
-* The tail conducts through precharge as well, so the tail node already sits at
-* its working level when CLKC rises. A clocked tail dropped that node by 0.2 V at
-* every edge and kicked about 9 fC into each input just before the decision.
-xmtail tail PD_B VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ about 8 uA while awake, off in power-down
+* The tail is not clocked. It conducts through precharge, so the tail node is
+* already at its working level when CLKC rises. A clocked tail dropped that node
+* at each edge and kicked charge into both inputs just before the decision.
+xmtail tail PD_B VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 8 to 13 uA while awake, off in power-down
 xminp fallp INP tail VSSA sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 16 um^2, 1.2 mV pair sigma
 xminn falln INN tail VSSA sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matches xminp
 
 * LATCH
-xmlatnp outn outp fallp VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlatnp outn outp fallp VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ L=0.3 keeps latch mismatch under the pair's
 xmlatnn outp outn falln VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmlatpp outn outp VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlatpp outn outp VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as the NMOS half
 xmlatpn outp outn VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PRECHARGE
-xmpreon outn CLKC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpreon outn CLKC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, precharges 20 fF well inside 50 ns
 xmpreop outp CLKC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmprefp fallp CLKC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ resets the pair's drains so no decision carries over
 xmprefn falln CLKC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -25,7 +25,7 @@ xmprefn falln CLKC VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 * when the decision is made. Loading outn and outp with the NAND latch directly
 * gave the comparator a state-dependent load and several mV of hysteresis.
 xmbufnp outnb outn VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ every logic PMOS is hvt at L=0.35 to cut power-down leakage at ff_hot
-xmbufnn outnb outn VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmbufnn outnb outn VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, equal on both sides
 xmbufpp outpb outp VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmbufpn outpb outp VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmsetbp setb outnb VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -36,7 +36,7 @@ xmrstbn rstb outpb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 * NAND SR LATCH
 xmsetp DEC setb VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsetpf DEC decb VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsetn DEC setb setmid VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsetn DEC setb setmid VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives DEC and one kit input
 xmsetnf setmid decb VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrstp decb rstb VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrstpf decb DEC VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -45,13 +45,12 @@ xmrstnf rstmid DEC VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xmpdclear DEC PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clears the latch in power-down, so it never rests half-way and draws crowbar current
 
 * KICKBACK COMPENSATION
-* After a decision both input devices sit in triode with drain and source near
-* VSSA, so each draws about 40 fC of channel charge from its input until the
-* next precharge. OUT is far softer than VCM, which turned that charge into a
-* few mV of offset. Each input therefore carries a dummy of the same size whose
-* channel is formed only while ready is low (precharge and before the
-* decision), so the charge taken from the input stays nearly constant.
-xmreadyp1 ready setb VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* After a decision both input devices sit in triode near VSSA and hold about
+* 40 fC of channel charge each. OUT is much softer than VCM, so that charge left
+* mV of offset at the next decision. A dummy of the same size on each input has
+* its channel only while ready is low (precharge and until the latch resolves),
+* so the charge taken from each input stays nearly constant.
+xmreadyp1 ready setb VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives both dummy channels, about 0.2 pF
 xmreadyp2 ready rstb VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmreadyn1 ready setb readymid VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmreadyn2 readymid rstb VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
