@@ -22,8 +22,8 @@ rhold hsrc hold 1k
 iel hold IIN 0
 rel IIN hold 10Meg
 cel IIN hold 50p
-* Without the electrode only its 50 pF is removed. Its 10 Mohm is kept as the only DC
-* path that pins X, so the operating point cannot converge to a false state.
+* Without the electrode only its 50 pF is removed. Its 10 Mohm stays as a DC path for X
+* and plays no part near the loop's crossing.
 itest 0 IIN dc 0 ac 1
 
 * FRONT END
@@ -33,8 +33,10 @@ xmirror4 IOUT SUM DUMP SIGS SIGS_B PD PD_B NB NC PB PC VDDA 0 mirror4
 vsum SUM 0 {0.7*vdd}
 
 * VOLTAGE INJECTION
-* The loop is opened at the gate of MN1 (node d), whose only load is that gate. A
-* 1 F coupling capacitor leaves the operating point alone and forces d in the AC run.
+* The loop is broken by forcing the gate of MN1 (node d), whose only load is that gate.
+* A 1 F coupling capacitor leaves the operating point alone and forces d in the AC run.
+* The loop gain is the closed-loop follower gain from B to d times the response of B
+* to the forced d. The net d must keep its name, or its label once ocb2 is drawn.
 vforce force 0 dc 0 ac 0
 cforce force xocb2.d 1e-18
 

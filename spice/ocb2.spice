@@ -43,11 +43,16 @@ xm3 s3 g2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=40 l=7.5 ad=11.6 as=11.6 pd=80.58 
 xmc3 IOUT vg1 s3 VSSA sky130_fd_pr__nfet_01v8_lvt w=70 l=1 ad=20.3 as=20.3 pd=140.6 ps=140.6  $ M1's density at 7 uA, so s3 stays within 60 mV of X
 
 * POWER-DOWN
-xmhold IIN PD VHOLD VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ carries only the electrode current
+* The input stays held, and d and g2 low, until M1's gate has come up after the release.
+* The PB bus wakes later than NB, and a loop started without M1 pulled X to ground and
+* had not recovered 14 us later.
+xmrdyp ready_b vg1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, under 1 uA while awake
+xmrdyn ready_b vg1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ strong, so ready_b flips near 0.5 V
+xmhold IIN ready_b VHOLD VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ carries only the electrode current
 xmvg1off vg1 PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pull-downs are minimum, long for low leakage
-xmdoff d PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as above
+xmdoff d ready_b VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as above
 xmp1off p1 PD_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as above
-xmg2off g2 PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as above
+xmg2off g2 ready_b VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as above
 
 * B is held at a replica of its working level in power-down, so Cc keeps its charge.
 * The replica runs from the PD line, which carries VDDD only while asserted.

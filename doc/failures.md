@@ -29,3 +29,66 @@ A faulty copy of the logic that loaded DOUT one cycle before DRDY passed the fir
 ## Logic: unknown outputs at time zero in Icarus
 
 With RST_N held low from time zero and no clock edge, every output stays unknown in Icarus, because no reset edge ever occurs and the flops are edge-triggered. The outputs are defined after one clock edge, or at once when RST_N falls after time zero. The reset test must drive RST_N low after time zero.
+
+## Front end: loop transconductance out of reach
+
+The plan's chain (MN1, MP1/MP2, a diode at node C, M2) cannot give more than G = I x gm/Id, about 60 uS, against the 0.43 mS that the loop needs for Rin and damping. Node C became a resistive gain node (Rc = 45 kohm of res_high_po) with a source follower MB driving the M2/M3 gates.
+
+## Front end: no phase margin without the electrode at 10 uA
+
+With 20 pF at X and no electrode, the loop had 16 degrees of margin at 10 uA, then -28 degrees after a first change. The poles of c and g2 sat near 12 MHz, and G rises about five times from 0 to 10 uA. Rc was lowered from 150 to 45 kohm, MB's current raised from 10 to 35 uA, the on-chip X capacitance raised to 60 pF and Cc to 27 pF, and a fixed 3.75 uA source into c trims G. The worst margin is now 54 degrees (ocb_loop, schematic, three corners).
+
+## Front end: margin low at ff_hot with the electrode
+
+At Iin = 0 with the electrode, ff_hot had 43 degrees, because the damping term G Cc / (gm1 CX) was too small. Cc was raised.
+
+## Front end: loop gain moved with the supply
+
+At ss and 1.98 V the margin was 44.9 degrees, because MP2 sat near triode at 1.62 V and the loop gain moved with VDDA. MP1/MP2 were widened to 16 um, with the trim source into c.
+
+## Front end: power-down leakage of an lvt mirror
+
+An lvt MP2 of L = 0.5 um leaked 121 nA at ff_hot in power-down. MP1/MP2 are pfet_01v8.
+
+## Mirror4: cancel sink 22 % low
+
+A 0.5 uA cancel sink drawn 1.6 um wide at the unit's length lost 22 % to the narrow-width shift, and unit-width stacks were still 6.5 % low, which left 114 nA (about 12 codes) of offset at SUM. The sink is two strings of five stacked NB units, 7 % wider than the unit, within about 1.2 % over the corners.
+
+## Mirror4: INL at ss_cold
+
+The 4:1 units sat near triode, with a 7 mV Vsd split between the input and output legs, and path INL reached 0.0815 % FS at ss_cold. The units are 50/6 (300 um^2) with 40/2 cascodes, giving 0.039 %.
+
+## Front end: input pulled away from VHOLD after power-down
+
+The PB bus wakes about 2 us after NB, so M1's gate was dead while M2 already pulled X towards ground, and the input had not recovered 14 us after the release. A detector on M1's gate (ready_b) keeps X joined to VHOLD, and d and g2 low, until that gate has come up.
+
+## Front-end benches
+
+- Zin read 969 ohm because X follows VHOLD, so the hold resistor appeared in series with the measurement. The AC test current now returns to ground.
+- A false operating point at 116 V came from ngspice's `vector(4)`, which holds 0 to 3, so one case ran with Iin = 1 A.
+
+## Comparator: hysteresis from the NAND latch
+
+The NAND latch sat directly on the StrongARM outputs. Its state-dependent load gave several millivolts of hysteresis, and decisions stuck or alternated at 3 mV. Two matched inverters on each side now come before the latch.
+
+## Comparator: kickback
+
+- A strong clocked tail decided within 1 ns, and kickback onto the soft input caused wrong decisions at 3 mV. The tail was made weak.
+- A long clocked tail passed clock charge through and put about 9 fC into each input before the decision (1.5 to 3 mV of offset). The tail is no longer clocked. It is gated by PD_B, and the precharge devices alone start the evaluation.
+- About 40 fC of channel charge per input after each decision moved OUT by 4 to 9 mV, and the op-amp loop had not recovered by the next decision. A dummy device on each input, switched by the ready signal, cancels it. A residue of about +1 mV remains (comparator scratch runs with the real op-amp).
+
+## Comparator: power-down current
+
+The SR latch could stay half-way after the operating point and drew 105 uA at ff_hot, which an NMOS that clears DEC in power-down removed. Then the pfet_01v8 logic devices of L = 0.15 um leaked 370 nA (pd, ff_hot). They are pfet_01v8_hvt of L = 0.35 um, at 0.13 nA.
+
+## Comparator: offset and speed
+
+The first sizing gave 2.6 mV sigma of offset. The input pair went to 16 um^2 and the latch devices to L = 0.3 um, giving 1.63 mV over 10 seeds, but the decision slowed to 26.6 ns at ss_cold. A shorter tail (L from 8 to 4 um) brought it to 14.5 ns.
+
+## Op-amp: first compensation
+
+A 10 uA tail, a 20 uA output stage and a 4.5 kohm zero resistor gave 38 degrees at 5.2 MHz. The tail went to 12.5 uA, the output stage to 40 uA with its driver at L = 2 um, and the zero resistor to about 7 kohm.
+
+## Op-amp loop bench
+
+The loop cannot be broken in series at Cf, which lies inside integ, and an integrator has no DC operating point. The bench injects at the non-inverting input, checked against Tian's method on a split copy (within 1 degree), and puts 100 Mohm across Cf to set OUT's level.
