@@ -17,7 +17,8 @@ iiref 0 IREF 10u
 riref IREF 0 1G
 
 * HOLD AND ELECTRODE
-vhsrc hsrc 0 0.35
+.param vhold=0.35
+vhsrc hsrc 0 {vhold}
 rhold hsrc hold 1k
 iel hold IIN 0
 rel IIN hold 10Meg
