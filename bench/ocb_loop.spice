@@ -1,37 +1,14 @@
 front end loop gain, ocb2 loaded by mirror4
 
-* SUPPLIES
-vvdda VDDA 0 {vdd}
-vvddd VDDD 0 {vdd}
+.include bench/frontend_fixture.spice
 
-* CONTROL LEVELS
-vlow low 0 0
-vhigh high 0 {vdd}
-xinvpd high 0 0 VDDD VDDD PD sky130_fd_sc_hd__inv_1
-xinvpdb low 0 0 VDDD VDDD PD_B sky130_fd_sc_hd__inv_1
-xinvsigs low 0 0 VDDD VDDD SIGS sky130_fd_sc_hd__inv_1
-xinvsigsb high 0 0 VDDD VDDD SIGS_B sky130_fd_sc_hd__inv_1
-
-* REFERENCE
-iiref 0 IREF 10u
-riref IREF 0 1G
-
-* HOLD AND ELECTRODE
-.param vhold=0.35
-vhsrc hsrc 0 {vhold}
-rhold hsrc hold 1k
+* ELECTRODE
 iel hold IIN 0
 rel IIN hold 10Meg
 cel IIN hold 50p
 * Without the electrode only its 50 pF is removed. Its 10 Mohm stays as a DC path for X
 * and plays no part near the loop's crossing.
 itest 0 IIN dc 0 ac 1
-
-* FRONT END
-xbias IREF VCM DUMP NB NC PB PC PD PD_B VDDA 0 bias
-xocb2 IIN hold IOUT PD PD_B NB NC PB PC VDDA 0 ocb2
-xmirror4 IOUT SUM DUMP SIGS SIGS_B PD PD_B NB NC PB PC VDDA 0 mirror4
-vsum SUM 0 {0.7*vdd}
 
 * VOLTAGE INJECTION
 * The loop is broken by forcing the gate of MN1 (node d), whose only load is that gate.
