@@ -87,3 +87,45 @@ The plan of the macro was reviewed before any circuit was drawn. Reviewers who h
      - moderate
      - fe_rin, path_dc and ocb_loop also run at VHOLD of 0.30 and 0.45 V at every corner with the same limits, as rows of the project's own configuration.
      - rows rin_vhold, inl_path_vhold, ocb_pm_vhold
+
+Front-end change
+----------------
+
+The front end as built differs from the plan. Node C is a resistive gain node (Rc = 45 kohm) with a source follower driving the M2/M3 gates, because the planned current chain cannot give the loop transconductance that Rin and damping need. The input carries 60 pF of MIM and Cc is 27 pF, a fixed source into C trims G, MP1/MP2 are standard-threshold devices, and a detector on M1's gate keeps the input held until M1's bias is up after power-down. The change was reviewed in the same way as the plan, by a reviewer who was given only the requirements and the change and who worked cases through it on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - B was held in power-down by a replica fed from the PD line, whose current follows VDDD (0.29 to 0.84 uA). At 1.98 V B sat 70 to 100 mV above its working level, so at wake-up C and the M2/M3 gates overshot, M2 pulled X down and Cc recovered at 2 uA. At ff_hot a conversion at 2.5 uA started 5 us after release read 17 codes high (wake bench, schematic).
+     - serious
+     - The replica runs from VDDA through eight long devices in series and holds B 0.12 to 0.21 V below its working level, which recovers in time. The same case now reads 0 codes at every corner.
+     - wake, and the project's row wake_low (2.5 uA)
+   * - A2
+     - The PD-line replica drew 0.84 uA from VDDD in power-down at ff_hot, four times the power-down limit, which the VDDA figure did not show.
+     - moderate
+     - The replica is on VDDA now and counts in the power-down figure (112 nA at ff_hot, pd bench, schematic).
+     - pd
+   * - A3
+     - At ff, 85 C and 1.62 V with high R and C, Rin at 10 kHz is 100.7 ohm at Iin = 0 (98.7 ohm at 1.98 V with high R and C). This is a crossing of the specification's ranges, outside the three corners of the locked limits, where the worst is 76.7 ohm.
+     - moderate
+     - Not fixed yet. More gm1 or G at low current, rather than more Cc, recovers the margin and must be checked against the loop's margin.
+     - crossings run (listed in ``signoff/pending``)
+   * - A4
+     - At ss, -40 C and 1.98 V with low R and C, Iin = 10 uA and no electrode, the loop has 43.2 degrees of margin, under the 45-degree row. The reviewer's Middlebrook injection at the M2/M3 gates also reads 52.6 degrees where ocb_loop reads 54.0, so the bench's injection at MN1's gate is about 1.5 degrees optimistic in that case.
+     - moderate
+     - Not fixed yet. G at high current is to be trimmed, or the gate pole moved out, together with A3.
+     - crossings run (listed in ``signoff/pending``)
+   * - A5
+     - Between release and the ready signal (about 1.7 us) MD's header is on while d is meant to be held low, so d sits at 0.32 to 0.40 V and the front end draws 122 to 152 uA for that time.
+     - minor
+     - Not fixed. No row moves with it, and the active current stays far inside its row.
+     - wake
+
+Cases that held: device saturation at Iin 0 and 10 uA over eleven combinations of process, temperature and supply; DC input resistance below 30 ohm; loop margin with the electrode at least 52.6 degrees at every corner tried; path INL at most 0.078 % FS; mismatch at 5 uA over 30 seeds within -4.5 to +3.7 codes; power-up with PD low settles with no lock-up.

@@ -42,19 +42,21 @@ Every figure comes from the schematic (kit devices with junction areas and estim
 |---|---|---|---|---|---|
 | Conversion error at 2.5, 5 and 9 uA | 2 codes (tt), 4 codes | 0, 0, 0 | 0, 1, 0 | 1, 1, 1 | conv |
 | Conversion error at 5 uA, 10 mismatch samples | 6 codes | worst 2 | | | conv |
-| Wake-up: first frame against the next, 9 uA | 2 codes | 0 | 0 | 0 | wake |
+| Wake-up: first frame against the next, 9 uA and 2.5 uA | 2 codes | 0, 0 | 0, 0 | 0, 0 | wake |
 | Release to frame 0 | 4.9 to 5.0 us | 4.97 us | 4.97 us | 4.97 us | wake |
 | Input resistance, worst to 10 kHz, 0 to 10 uA | 100 ohm | 50.6 ohm | 33.4 ohm | 76.2 ohm | fe_rin |
 | Current-path INL, endpoint fit | 0.1 % FS | 0.037 % | 0.040 % | 0.043 % | path_dc |
 | Front-end loop phase margin | 45 deg | 54.0 deg | 54.0 deg | 54.0 deg | ocb_loop |
 | Integrator op-amp phase margin | 60 deg | 78.1 deg | 89.7 deg | 68.4 deg | opamp_loop |
 | Active VDDA current, 2.5 to 9 uA | 450 uA | 191 to 200 uA | | | conv |
-| Power-down VDDA current | 200 nA | | | 8.5 nA | pd |
+| Power-down VDDA current | 200 nA | | | 112 nA | pd |
 | Logic bench failures | 0 | 0 | | | logic |
 
 The hold pin's range is covered by rows of the project's own: at VHOLD of 0.30 and 0.45 V the worst input resistance is 76.7 ohm (ff_hot), the worst path INL 0.073 % FS (ff_hot, 0.30 V) and the worst loop margin 53.7 deg (tt, 0.30 V).
 
-In power-down the hold replica of the front end draws 0.3 to 0.8 uA from the PD line, which is on VDDD, so that current is not part of the VDDA figure.
+Most of the power-down current (about 0.1 uA at ff_hot) holds the front end's node B just below its working level, so that the first conversion after release is right. The 2.5 uA wake-up row is the project's own, because a hold level above the working level shows first at low current.
+
+At two crossings of the specification's ranges, outside the three corners, the front end misses on the schematic: Rin reaches 100.7 ohm at ff, 85 C, 1.62 V with high R and C, and the loop margin falls to 43.2 degrees at ss, -40 C, 1.98 V with low R and C. Both are listed in `signoff/pending` until the crossings run.
 
 The converter model, the Icarus reset test, the OpenROAD flow of the logic, the layout and the datasheet are not built yet. `signoff/pending` lists them with every row that they bear, and `signoff run` ends SIGNOFF OPEN until they are done.
 

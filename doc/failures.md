@@ -92,3 +92,7 @@ A 10 uA tail, a 20 uA output stage and a 4.5 kohm zero resistor gave 38 degrees 
 ## Op-amp loop bench
 
 The loop cannot be broken in series at Cf, which lies inside integ, and an integrator has no DC operating point. The bench injects at the non-inverting input, checked against Tian's method on a split copy (within 1 degree), and puts 100 Mohm across Cf to set OUT's level.
+
+## Front end: wake-up overshoot at high supply
+
+The first hold of B in power-down was a replica fed from the PD line, whose current follows VDDD. At 1.98 V it held B up to 100 mV above its working level, and at wake-up the M2/M3 gates overshot, pulled X down, and Cc recovered at 2 uA. A 2.5 uA conversion 5 us after release read 17 codes high at ff_hot, while the 9 uA row passed, because B's working level is lowest at low current. The replica now runs from VDDA through a long stack and holds B below its working level at every corner, and the wake bench runs at 2.5 uA as well.
