@@ -26,7 +26,7 @@ The plan of the macro was reviewed before any circuit was drawn. Reviewers who h
      - The ratio errors of M2/M3 and of the 4:1 mirror act on I + Iin and add linearly, so with small devices the worst of ten mismatch samples at 5 uA exceeds 6 codes.
      - serious
      - I lowered to 2 uA, long matched devices in separate instances, and chopping of the mirrors as a fallback.
-     - conv_mismatch (pending until the mismatch run is made)
+     - conv_mismatch (10 samples at tt, worst 5 codes of the 6 allowed)
    * - R4
      - At ss_cold VCM is 1.13 V, so an NMOS reset switch is off and a transmission gate is slow. The residue of one frame shifts the next.
      - serious

@@ -36,12 +36,12 @@ A frame is 400 clock cycles: 14 cycles of integrator reset, 128 cycles of integr
 
 ## Results
 
-Every figure comes from the schematic (kit devices with junction areas and estimated wire loads, the control logic co-simulated) at the corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). Each was made by `signoff sim signoff/coqslope.toml BENCH --corner CORNER`, one bench at one corner, on the netlists of this commit. No block is drawn yet, so no figure comes from an extracted layout.
+Every figure comes from the schematic (kit devices with junction areas and estimated wire loads, the control logic co-simulated) at the corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). The figures are those of the `signoff run signoff/coqslope.toml` made by `.ci/run` in a fresh clone, on the netlists of this commit, whose table is `build/signoff/coqslope/spec/table.md`. No block is drawn yet, so no figure comes from an extracted layout.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Conversion error at 2.5, 5 and 9 uA | 2 codes (tt), 4 codes | 0, 0, 0 | 0, 1, 0 | 1, 1, 1 | conv |
-| Conversion error at 5 uA, 10 mismatch samples | 6 codes | worst 2 | | | conv |
+| Conversion error at 5 uA, 10 mismatch samples | 6 codes | worst 5 | | | conv |
 | Wake-up: first frame against the next, 9 uA and 2.5 uA | 2 codes | 0, 0 | 0, 0 | 0, 0 | wake |
 | Release to frame 0 | 4.9 to 5.0 us | 4.97 us | 4.97 us | 4.97 us | wake |
 | Input resistance, worst to 10 kHz, 0 to 10 uA | 100 ohm | 50.6 ohm | 33.4 ohm | 76.2 ohm | fe_rin |
@@ -64,9 +64,9 @@ The converter model, the Icarus reset test, the OpenROAD flow of the logic, the 
 
 `make sim` runs one conversion at 5 uA at the typical corner and prints its code. `make check` is what CI runs: it builds the co-simulation library, runs the measurement tests, and runs `signoff run` on every configuration in `signoff/`.
 
-One conversion frame took 89 s of CPU at ss_cold on one thread (`time signoff sim signoff/coqslope.toml conv --corner ss_cold --at iin=5u --samples 0`). A whole `.ci/run` on 8 cores took TBD.
+One conversion frame took 89 s of CPU at ss_cold on one thread (`time signoff sim signoff/coqslope.toml conv --corner ss_cold --at iin=5u --samples 0`). A whole `.ci/run` from a fresh clone, with an empty HOME, took 8 minutes on 8 cores (54 CPU-minutes).
 
-Runs too long for CI are make targets, each at every corner, and their logs under `runs/` are the record: `make wake3` (a third frame after power-down), `make overrange` (a 10.5 uA frame followed by a 5 uA frame) and `make clock_stopped` (power-down with CLK stopped).
+Runs too long for CI are make targets, each at every corner, and their logs under `runs/` are the record: `make wake3` (a third frame after power-down), `make overrange` (a 10.5 uA frame followed by a 5 uA frame) and `make clock_stopped` (power-down with CLK stopped). On this commit the first frame after power-down matched the third at every corner, the 5 uA frame after an over-range frame was within 1 code of ideal, and the first frame after a power-down through a stopped clock matched the next (schematic).
 
 ## Tools
 
