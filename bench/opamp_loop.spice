@@ -36,59 +36,39 @@ xdecload dec 0 0 vddd vddd decload sky130_fd_sc_hd__inv_1
 .nodeset v(dec)=0
 
 .control
+let levels = vector(3)
+let levels[0] = 0
+let levels[1] = 0.4
+let levels[2] = 0.85
+let k = 0
+while k < 3
+  let level = levels[k]
+  alterparam level = $&level
+  reset
+  op
+  let drop = v(vcm)-v(out)
+  echo "OUT sits $&drop V below VCM"
 
-* OUT AT VCM
-alterparam level=0
-reset
-op
-let drop0 = v(vcm)-v(out)
-echo "OUT sits $&drop0 V below VCM"
-ac dec 20 1 1g
-let loop = v(sum)/(v(vcmi)-v(sum))
-let loopdb = db(loop)
-let loopph = 180/pi*cph(loop)
-meas ac ugf0 when loopdb=0
-meas ac phase0 find loopph when loopdb=0
-let gain0 = loopdb[0]
-let pm0 = 180+phase0
-echo "pm_deg = $&pm0"
-echo "gain_db = $&gain0"
-echo "ugf_hz = $&ugf0"
+  ac dec 20 1 1g
+  let loop = v(sum)/(v(vcmi)-v(sum))
+  let loopdb = db(loop)
+  let loopph = 180/pi*cph(loop)
 
-* OUT AT VCM - 0.4 V
-alterparam level=0.4
-reset
-op
-let drop1 = v(vcm)-v(out)
-echo "OUT sits $&drop1 V below VCM"
-ac dec 20 1 1g
-let loop = v(sum)/(v(vcmi)-v(sum))
-let loopdb = db(loop)
-let loopph = 180/pi*cph(loop)
-meas ac ugf1 when loopdb=0
-meas ac phase1 find loopph when loopdb=0
-let gain1 = loopdb[0]
-let pm1 = 180+phase1
-echo "pm_deg = $&pm1"
-echo "gain_db = $&gain1"
-echo "ugf_hz = $&ugf1"
-
-* OUT AT VCM - 0.85 V
-alterparam level=0.85
-reset
-op
-let drop2 = v(vcm)-v(out)
-echo "OUT sits $&drop2 V below VCM"
-ac dec 20 1 1g
-let loop = v(sum)/(v(vcmi)-v(sum))
-let loopdb = db(loop)
-let loopph = 180/pi*cph(loop)
-meas ac ugf2 when loopdb=0
-meas ac phase2 find loopph when loopdb=0
-let gain2 = loopdb[0]
-let pm2 = 180+phase2
-echo "pm_deg = $&pm2"
-echo "gain_db = $&gain2"
-echo "ugf_hz = $&ugf2"
+  * A failed measure keeps its old value, so both are preset to impossible values.
+  let ugf = -1
+  let phase = 1e9
+  meas ac ugf when loopdb=0
+  meas ac phase find loopph when loopdb=0
+  if ugf > 0 & phase < 1e8
+    let pm = 180+phase
+    let gain = loopdb[0]
+    echo "pm_deg = $&pm"
+    echo "gain_db = $&gain"
+    echo "ugf_hz = $&ugf"
+  else
+    echo "pm_deg = missing"
+  end
+  let k = k + 1
+end
 .endc
 .end
