@@ -4,7 +4,7 @@ vvddd VDDD 0 {vddd}
 
 * CONTROL LEVELS
 vlow low 0 0
-vhigh high 0 {vdd}
+vhigh high 0 {vddd}
 xinvpd high 0 0 VDDD VDDD PD sky130_fd_sc_hd__inv_1
 xinvpdb low 0 0 VDDD VDDD PD_B sky130_fd_sc_hd__inv_1
 xinvsigs low 0 0 VDDD VDDD SIGS sky130_fd_sc_hd__inv_1

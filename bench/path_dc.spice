@@ -8,7 +8,6 @@ rel IIN hold 10Meg
 cel IIN hold 50p
 
 .control
-set wr_singlescale
 
 * SUM AT VCM
 dc iel 0 10u 0.1u
