@@ -3,7 +3,7 @@ LOGIC := build/logic
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all build logic-bench test clean sim check
+.PHONY: all build layout logic-bench test clean sim check
 
 all: build
 
@@ -20,6 +20,17 @@ $(LOGIC)/coqslope_ctrl_cosim.so: $(RTL)
 		../../../rtl/coqslope_ctrl.sv coqslope_ctrl_cosim.v > vlnggen.log 2>&1
 	test -f $(LOGIC)/cosim/coqslope_ctrl_cosim.so || { cat $(LOGIC)/cosim/vlnggen.log >&2; exit 1; }
 	cp $(LOGIC)/cosim/coqslope_ctrl_cosim.so $@
+
+# LAYOUT
+# Each drawn block is one klayout.db script, which writes its GDS and renders
+# the PNG in doc/.
+PYTHON_EXE ?= python3
+LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(filter-out layout/devices.py,$(wildcard layout/*.py)))
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.py layout/devices.py
+	$(PYTHON_EXE) $<
 
 # LOGIC BENCH
 # Verilator prints its own line on $finish, so only the result line is
@@ -40,17 +51,17 @@ test:
 	python3 -m pytest -q tests
 
 clean:
-	rm -rf $(LOGIC)
+	rm -rf $(LOGIC) build/layout
 
 # MAIN JOB
 # One conversion at 5 uA at the typical corner, without the mismatch samples.
-sim: build
+sim: build layout
 	signoff sim signoff/coqslope.toml conv --corner tt --at iin=5u --samples 0
 
 # CI
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: build test
+check: build test layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -64,5 +75,5 @@ LONG_RUNS := wake3 overrange clock_stopped
 
 long: $(LONG_RUNS)
 
-$(LONG_RUNS): build
+$(LONG_RUNS): build layout
 	signoff sim runs/long.toml $@ --samples 0 | tee runs/$@.log

@@ -49,9 +49,4 @@ xmdump DUMP SIGS steer VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xmgoff IIN PD_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pull-ups are minimum, long for low leakage
 xmpcoff pcas PD_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as above
 xmncoff ncas PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as above
-
-* WIRE LOADS
-cwiin IIN VSSA 100f  $ five 300 um^2 gates
-cwsteer steer VSSA 15f  $ steered node, kept short
-cwpcas pcas VSSA 20f  $ five cascode gates
 .ends mirror4

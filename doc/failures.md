@@ -96,3 +96,7 @@ The loop cannot be broken in series at Cf, which lies inside integ, and an integ
 ## Front end: wake-up overshoot at high supply
 
 The first hold of B in power-down was a replica fed from the PD line, whose current follows VDDD. At 1.98 V it held B up to 100 mV above its working level, and at wake-up the M2/M3 gates overshot, pulled X down, and Cc recovered at 2 uA. A 2.5 uA conversion 5 us after release read 17 codes high at ff_hot, while the 9 uA row passed, because B's working level is lowest at low current. The replica now runs from VDDA through a long stack and holds B below its working level at every corner, and the wake bench runs at 2.5 uA as well.
+
+## Mirror4 layout: resized units out of the well taps' reach
+
+The first layout script placed n-well taps only above and below the rows of 4:1 units and cascodes. It passed both DRC decks and LVS as drawn, but a trial resize to two cascode fingers of 20 um failed Magic's LU.3 (19 places), because the middle of a tall finger was more than 15 um from a tap, and a trial with single-finger units made the block narrower than the cancel strings, which then ran through the guard ring. Tap strips now run between the columns and below the cascodes, and the block takes the width of its widest row. Units and cascodes of one to five fingers then passed DRC and LVS (trial runs outside the project).
