@@ -36,7 +36,7 @@ A frame is 400 clock cycles: 14 cycles of integrator reset, 128 cycles of integr
 
 ## Results
 
-Every figure comes from the schematic (kit devices with junction areas and estimated wire loads, the control logic co-simulated) at the corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). The figures are those of the `signoff run signoff/coqslope.toml` made by `.ci/run` in a fresh clone, on the netlists of this commit, whose table is `build/signoff/coqslope/spec/table.md`. No block is drawn yet, so no figure comes from an extracted layout.
+Every figure in this table comes from the schematic (kit devices with junction areas and estimated wire loads, the control logic co-simulated) at the corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). The figures are those of the `signoff run signoff/coqslope.toml` made by `.ci/run` in a fresh clone before mirror4 was drawn, whose table is `build/signoff/coqslope/spec/table.md`. The chain now simulates the extracted mirror4, and the runs made on it are under Layout below.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -58,7 +58,38 @@ Most of the power-down current (about 0.1 uA at ff_hot) holds the front end's no
 
 At two crossings of the specification's ranges, outside the three corners, the front end misses on the schematic: Rin reaches 100.7 ohm at ff, 85 C, 1.62 V with high R and C, and the loop margin falls to 43.2 degrees at ss, -40 C, 1.98 V with low R and C. Both are listed in `signoff/pending` until the crossings run.
 
-The converter model, the Icarus reset test, the OpenROAD flow of the logic, the layout and the datasheet are not built yet. `signoff/pending` lists them with every row that they bear, and `signoff run` ends SIGNOFF OPEN until they are done.
+The converter model, the Icarus reset test, the OpenROAD flow of the logic, the layout of ocb2 and the datasheet are not built yet. `signoff/pending` lists them with every row that they bear, and `signoff run` ends SIGNOFF OPEN until they are done.
+
+## Layout
+
+mirror4 is drawn by one klayout.db script, `layout/mirror4.py`, on the device helpers of `layout/devices.py`. `make layout` writes `build/layout/mirror4.gds` and renders `doc/layout_mirror4.png`.
+
+![mirror4 layout](doc/layout_mirror4.png)
+
+The five 4:1 units lie in one row as A A B A A, the output unit in the middle, with a shorted dummy at each end, and their cascodes lie in a row of their own below in the same order. The two cancel strings lie side by side between two dummy strings, and their gates are contacted between them. The small bias, power-down and steering devices fill a row under the cascodes and a row above the strings. The PMOS sit in one n-well whose taps run round it, between the columns and between the rows, and a substrate guard ring surrounds the block. Every port is labelled on met1, as are the inner nets steer (met2), pcas, ncas, cana (met2), ncsrc, ina0 to ina3 and outa. The sizes and finger counts of the units and cascodes are constants at the top of the script, and units and cascodes of one to five fingers were drawn clean in trial runs.
+
+`signoff/mirror4.toml` signs the block off alone: DRC in KLayout's deck and in Magic's full rules, LVS, extraction, and one row of the project's own on the extracted netlist. Its bench, `bench/mirror4_dc`, biases mirror4 with the bias block, draws an ideal 2 to 12 uA out of IIN (the front end's 2 uA bias plus 0 to 10 uA) and holds SUM at VCM. It prints `gain` (change of SUM current over the 10 uA span), `offset_na` (SUM current at 2 uA drawn) and, after the endpoint fit of `coqslope/measure.py`, `inl_pct_fs`. The limit of 0.05 % FS is the project's own, half of the specification's path INL. The figures below are from `signoff run signoff/mirror4.toml -j 2`, which ended SIGNOFF PASS in 19 s.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Area (mirror4.area_um2) | 9736 um^2 | | |
+| DRC, KLayout and Magic | no violation | | |
+| LVS | 31 devices and 13 ports match | | |
+| Extracted wiring (mirror4.wiring_fF) | 900 fF | | |
+| INL, limit 0.05 % FS (extracted) | 0.0027 % | 0.0121 % | 0.0099 % |
+| Gain (extracted) | 0.24997 | 0.24985 | 0.24981 |
+| Offset (extracted) | -4.2 nA | -10.3 nA | 10.6 nA |
+
+The extracted wiring puts 88 fF on IIN, 50 fF on pcas and 8 fF on steer, against the estimates of 100, 20 and 15 fF that the schematic carried. In the chain, the extracted mirror4 moves the path INL by at most 0.0003 % FS and the integrator output by 30 uV. The chain figures below are from `signoff sim signoff/coqslope.toml path_dc --corner tt,ss_cold` and `signoff sim signoff/coqslope.toml conv --corner tt --at iin=5u --samples 0`, with the other blocks as schematics. The schematic column of path_dc is the same command with `--schematic`, and that of conv ran on the schematic of the commit before the layout, which still carried the estimated wire loads.
+
+| Figure | Corner | Schematic mirror4 | Extracted mirror4 |
+|---|---|---|---|
+| Path INL, endpoint fit | tt | 0.0374 % FS | 0.0374 % FS |
+| Path INL, endpoint fit | ss_cold | 0.0395 % FS | 0.0398 % FS |
+| Path gain | tt, ss_cold | 0.24951, 0.24934 | 0.24951, 0.24934 |
+| Conversion at 5 uA, code and error | tt | 128, 0 codes | 128, 0 codes |
+| Integrator output at the end of integration | tt | 0.86200 V | 0.86197 V |
+| Active VDDA current | tt | 194.98 uA | 194.98 uA |
 
 ## Use
 
@@ -70,17 +101,18 @@ Runs too long for CI are make targets, each at every corner, and their logs unde
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this design flow. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45 with XSPICE and d_cosim, Verilator 5, the sky130A PDK under `PDK_ROOT`, GNU make, a C++ compiler and Python 3 with NumPy and pytest (`.ci/run` installs the Python packages into `build/venv`).
+The project needs `signoff`, the sign-off command of this design flow, which runs KLayout, Magic and netgen for a drawn block. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45 with XSPICE and d_cosim, Verilator 5, the sky130A PDK under `PDK_ROOT`, GNU make, a C++ compiler and Python 3 with NumPy, pytest and the klayout package (`.ci/run` installs the Python packages into `build/venv`). The layout scripts run with `PYTHON_EXE`, which defaults to `python3`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one analog block a file, and the top level `coqslope_core` |
+| layout/ | the klayout.db script of each drawn block, and the shared device helpers |
 | rtl/ | the control logic and its co-simulation wrapper |
 | tb/ | the self-checking logic bench |
 | bench/ | ngspice benches, and `bench/long/` for the runs outside CI |
 | coqslope/ | measurement code and the bench post-processing |
 | tests/ | tests of the measurement code, `cases/` for inputs written here, `faults/` for planted faults |
 | signoff/ | the configuration, the copy of the locked limits and the pending list |
-| doc/ | the design review and the record of design failures |
+| doc/ | the design review, the record of design failures and the PNG of each drawn block |
