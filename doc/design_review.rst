@@ -115,13 +115,13 @@ The front end as built differs from the plan. Node C is a resistive gain node (R
    * - A3
      - At ff, 85 C and 1.62 V with high R and C, Rin at 10 kHz is 100.7 ohm at Iin = 0 (98.7 ohm at 1.98 V with high R and C). This is a crossing of the specification's ranges, outside the three corners of the locked limits, where the worst is 76.7 ohm.
      - moderate
-     - Not fixed yet. More gm1 or G at low current, rather than more Cc, recovers the margin and must be checked against the loop's margin.
-     - crossings run (listed in ``signoff/pending``)
+     - Fixed by the second front-end change below. The crossing is now the locked corner ff_hot_lv, where the worst Rin is 55.7 ohm at Iin = 0 (fe_rin, schematic with wire loads estimated for a compact drawing).
+     - rows rin and rin_vhold at the five corners of the locked limits
    * - A4
      - At ss, -40 C and 1.98 V with low R and C, Iin = 10 uA and no electrode, the loop has 43.2 degrees of margin, under the 45-degree row. The reviewer's Middlebrook injection at the M2/M3 gates also reads 52.6 degrees where ocb_loop reads 54.0, so the bench's injection at MN1's gate is about 1.5 degrees optimistic in that case.
      - moderate
-     - Not fixed yet. G at high current is to be trimmed, or the gate pole moved out, together with A3.
-     - crossings run (listed in ``signoff/pending``)
+     - Fixed by the second front-end change below. The crossing is now the locked corner ss_cold_hv, where the worst margin is 59.8 degrees (ocb_loop, VHOLD 0.30 V, schematic). ocb_loop breaks the loop at d and at g2 and judges both. Its voltage forcing at g2 reads up to 4 degrees below the d break, because the forced g2 also drives c through MB's gate.
+     - rows ocb_pm and ocb_pm_vhold at the five corners; ocb2's own loop row (bench ``ocb2_loop``) once ocb2 is drawn
    * - A5
      - Between release and the ready signal (about 1.7 us) MD's header is on while d is meant to be held low, so d sits at 0.32 to 0.40 V and the front end draws 122 to 152 uA for that time.
      - minor
@@ -129,3 +129,14 @@ The front end as built differs from the plan. Node C is a resistive gain node (R
      - wake
 
 Cases that held: device saturation at Iin 0 and 10 uA over eleven combinations of process, temperature and supply; DC input resistance below 30 ohm; loop margin with the electrode at least 52.6 degrees at every corner tried; path INL at most 0.078 % FS; mismatch at 5 uA over 30 seeds within -4.5 to +3.7 codes; power-up with PD low settles with no lock-up.
+
+Second front-end change
+-----------------------
+
+The front end was resized for margin at the five corners of the locked limits, with wire loads estimated for a compact drawing and Cc's bottom plate on X. Three changes go beyond resizing and have not been reviewed yet:
+
+- MC3 has its own gate, biased by a replica diode from VHOLD fed by a unit PMOS source, with a pull-down in power-down. On M1's gate, M3's drain signal reached M1 through MC3's gate capacitance and cost the loop 6 to 11 degrees.
+- The fixed 3.75 uA source into node C is gone. With M2/M3 at W/L of 4 and Rc of 22 kohm, G no longer needs trimming, and the source made G vary more over the corners.
+- M1's bias is 3 uA (2.4 PMOS units) and mirror4's cancel sink is 0.75 uA, three strings of five stacked units.
+
+The other values: M2/M3 35/8.6 um, Cc 32 pF, 80 pF of MIM on X, MD at 5 uA and 48 um wide, MP1/MP2 32 um wide, MB 40 um wide. MN1's current, mirrored 1:1 into c, more than doubles, so the chain draws 260 uA at tt and 5 uA against 191 to 200 uA before (conv, schematic). The worst figures over the five corners and the hold pin's range are 55.9 ohm of Rin, 59.8 degrees of loop margin and 0.045 % FS of path INL (schematic, ``signoff sim`` of fe_rin, ocb_loop and path_dc).

@@ -20,19 +20,24 @@ xmpcd pcas pcas VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd
 xmpcsink pcas NB VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit
 
 * BIAS CANCEL SINK
-* Two strings of five stacked devices make 0.4 unit (I/4 = 0.5 uA). A single narrow device
+* Three strings of five stacked devices make 0.6 unit (I/4 = 0.75 uA). A single narrow device
 * missed by 22 % through its narrow-width shift, and unit-width stacks run 6.5 % low, so
-* the stacked devices are 7 % wider than the unit.
-xmcana0 cana NB cana1 VSSA sky130_fd_pr__nfet_01v8_lvt w=4.28 l=16 ad=1.241 as=1.241 pd=9.14 ps=9.14  $ unit length
-xmcana1 cana1 NB cana2 VSSA sky130_fd_pr__nfet_01v8_lvt w=4.28 l=16 ad=1.241 as=1.241 pd=9.14 ps=9.14  $ as above
-xmcana2 cana2 NB cana3 VSSA sky130_fd_pr__nfet_01v8_lvt w=4.28 l=16 ad=1.241 as=1.241 pd=9.14 ps=9.14  $ as above
-xmcana3 cana3 NB cana4 VSSA sky130_fd_pr__nfet_01v8_lvt w=4.28 l=16 ad=1.241 as=1.241 pd=9.14 ps=9.14  $ as above
-xmcana4 cana4 NB VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4.28 l=16 ad=1.241 as=1.241 pd=9.14 ps=9.14  $ as above
-xmcanb0 cana NB canb1 VSSA sky130_fd_pr__nfet_01v8_lvt w=4.28 l=16 ad=1.241 as=1.241 pd=9.14 ps=9.14  $ as above
-xmcanb1 canb1 NB canb2 VSSA sky130_fd_pr__nfet_01v8_lvt w=4.28 l=16 ad=1.241 as=1.241 pd=9.14 ps=9.14  $ as above
-xmcanb2 canb2 NB canb3 VSSA sky130_fd_pr__nfet_01v8_lvt w=4.28 l=16 ad=1.241 as=1.241 pd=9.14 ps=9.14  $ as above
-xmcanb3 canb3 NB canb4 VSSA sky130_fd_pr__nfet_01v8_lvt w=4.28 l=16 ad=1.241 as=1.241 pd=9.14 ps=9.14  $ as above
-xmcanb4 canb4 NB VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4.28 l=16 ad=1.241 as=1.241 pd=9.14 ps=9.14  $ as above
+* the stacked devices are 7.5 % wider than the unit.
+xmcana0 cana NB cana1 VSSA sky130_fd_pr__nfet_01v8_lvt w=4.30 l=16 ad=1.247 as=1.247 pd=9.18 ps=9.18  $ unit length
+xmcana1 cana1 NB cana2 VSSA sky130_fd_pr__nfet_01v8_lvt w=4.30 l=16 ad=1.247 as=1.247 pd=9.18 ps=9.18  $ as above
+xmcana2 cana2 NB cana3 VSSA sky130_fd_pr__nfet_01v8_lvt w=4.30 l=16 ad=1.247 as=1.247 pd=9.18 ps=9.18  $ as above
+xmcana3 cana3 NB cana4 VSSA sky130_fd_pr__nfet_01v8_lvt w=4.30 l=16 ad=1.247 as=1.247 pd=9.18 ps=9.18  $ as above
+xmcana4 cana4 NB VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4.30 l=16 ad=1.247 as=1.247 pd=9.18 ps=9.18  $ as above
+xmcanb0 cana NB canb1 VSSA sky130_fd_pr__nfet_01v8_lvt w=4.30 l=16 ad=1.247 as=1.247 pd=9.18 ps=9.18  $ as above
+xmcanb1 canb1 NB canb2 VSSA sky130_fd_pr__nfet_01v8_lvt w=4.30 l=16 ad=1.247 as=1.247 pd=9.18 ps=9.18  $ as above
+xmcanb2 canb2 NB canb3 VSSA sky130_fd_pr__nfet_01v8_lvt w=4.30 l=16 ad=1.247 as=1.247 pd=9.18 ps=9.18  $ as above
+xmcanb3 canb3 NB canb4 VSSA sky130_fd_pr__nfet_01v8_lvt w=4.30 l=16 ad=1.247 as=1.247 pd=9.18 ps=9.18  $ as above
+xmcanb4 canb4 NB VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4.30 l=16 ad=1.247 as=1.247 pd=9.18 ps=9.18  $ as above
+xmcand0 cana NB cand1 VSSA sky130_fd_pr__nfet_01v8_lvt w=4.30 l=16 ad=1.247 as=1.247 pd=9.18 ps=9.18  $ as above
+xmcand1 cand1 NB cand2 VSSA sky130_fd_pr__nfet_01v8_lvt w=4.30 l=16 ad=1.247 as=1.247 pd=9.18 ps=9.18  $ as above
+xmcand2 cand2 NB cand3 VSSA sky130_fd_pr__nfet_01v8_lvt w=4.30 l=16 ad=1.247 as=1.247 pd=9.18 ps=9.18  $ as above
+xmcand3 cand3 NB cand4 VSSA sky130_fd_pr__nfet_01v8_lvt w=4.30 l=16 ad=1.247 as=1.247 pd=9.18 ps=9.18  $ as above
+xmcand4 cand4 NB VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4.30 l=16 ad=1.247 as=1.247 pd=9.18 ps=9.18  $ as above
 xmcanc steer ncas cana VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit cascode
 
 * WIDE-SWING NMOS CASCODE GATE

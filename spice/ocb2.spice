@@ -2,45 +2,53 @@
 
 * INPUT STAGE
 xm1 b vg1 IIN VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ weak inversion, gm1 near I/(n UT)
-xmisrc isrc PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=12.8 l=8 ad=3.712 as=3.712 pd=26.18 ps=26.18  $ 1.6 units, I = 2 uA
-xmiscas b PC isrc VDDA sky130_fd_pr__pfet_01v8_lvt w=12.8 l=1 ad=3.712 as=3.712 pd=26.18 ps=26.18  $ 1.6 units
-xcc IIN b sky130_fd_pr__cap_mim_m3_1 w=116 l=116  $ Cc, 27 pF for 55 degrees at Iin = 0 with the electrode at ff_hot
-xcx0 IIN VSSA sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ 60 pF least load on X, so the loop crosses below 7 MHz without the electrode
+xmisrc isrc PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=19.2 l=8 ad=5.568 as=5.568 pd=38.98 ps=38.98  $ 2.4 units, I = 3 uA, since Rin at zero input falls as 1/I^2
+xmiscas b PC isrc VDDA sky130_fd_pr__pfet_01v8_lvt w=19.2 l=1 ad=5.568 as=5.568 pd=38.98 ps=38.98  $ 2.4 units
+* Cc's top plate is on B and its bottom plate on X, where 80 pF swamps the plate's
+* parasitic to the substrate.
+xcc b IIN sky130_fd_pr__cap_mim_m3_1 w=126 l=126  $ Cc, 32 pF for 60 degrees at zero input with the electrode at ff_hot
+xcx0 IIN VSSA sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ 80 pF least load on X, so the loop crosses below 7.5 MHz without the electrode
 xcx1 IIN VSSA sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ as above
 xcx2 IIN VSSA sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ as above
+xcx3 IIN VSSA sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ as above
 
 * GATE OF M1
 xmrsrc rsrc PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit
 xmrcas vg1 PC rsrc VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit
-xm1r vg1 vg1 VHOLD VSSA sky130_fd_pr__nfet_01v8_lvt w=12.5 l=1 ad=3.625 as=3.625 pd=25.58 ps=25.58  $ M1's current density at 1.25 uA
+xm1r vg1 vg1 VHOLD VSSA sky130_fd_pr__nfet_01v8_lvt w=8.33 l=1 ad=2.416 as=2.416 pd=17.24 ps=17.24  $ M1's current density at 1.25 uA
+
+* GATE OF MC3
+* MC3 has its own replica. On M1's gate, M3's drain signal coupled through MC3's gate
+* capacitance into M1 and cost the loop 6 to 11 degrees.
+xmr3src r3src PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit
+xmr3cas vg3 PC r3src VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit
+xm3r vg3 vg3 VHOLD VSSA sky130_fd_pr__nfet_01v8_lvt w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18  $ MC3's density at 13 uA, so s3 meets X at full scale
 
 * LEVEL SHIFT AND SECOND STAGE
 xmdtop dtop PD_B VDDA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ NMOS header, wide for a small drop
-xmd dtop b d VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ weak inversion keeps B low
-xmdsink d NB VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ two units, no cascode since d is near 0.5 V
-xmn1 p1 d VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ wide, so B stays 0.40 V below VDDA at ss_cold
-xmp1 p1 p1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ short for a fast pole, wide for a small Vdsat
+xmd dtop b d VSSA sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ wide, so B stays 0.37 V below VDDA at ss_cold
+xmdsink d NB VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ four units, no cascode since d is near 0.5 V
+xmn1 p1 d VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ weak inversion, so the gain to c is about Vc / (n UT)
+xmp1 p1 p1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ short for a fast pole, wide for a small Vdsat
 * MP1 and MP2 are not lvt. An lvt MP2 leaked 120 nA at ff_hot in power-down. MP2 must
 * stay saturated at 1.62 V, or the loop gain moves with the supply.
-xmp2 c p1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 1:1 with MP1
+xmp2 c p1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 1:1 with MP1
 
 * Node c is a resistive gain node, not a diode, because a current chain into M2 cannot
-* exceed G = I x (gm/Id), a seventh of what the loop needs. Rc sets its pole. The fixed
-* source into c takes part of Rc's current off MN1 and trims G, so the loop without the
-* electrode at 10 uA keeps 45 degrees at ss_cold and 1.98 V as well.
-xrc c VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=48  $ Rc, 45 kohm keeps the c pole well above the 7 MHz crossing
-xmcp c PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ three units, 3.75 uA
+* exceed G = I x (gm/Id), a seventh of what the loop needs. Rc sets its pole and, with
+* the levels of MB and M2, MN1's current.
+xrc c VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=24  $ Rc, 22 kohm keeps the c pole above 40 MHz
 
 * GATE BUFFER
-xmb VDDA c g2 VSSA sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6  $ weak inversion, most gm per current
-xmbsink g2 NB VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=112 l=16 ad=32.48 as=32.48 pd=224.6 ps=224.6  $ 28 units, 35 uA for the M2/M3 gate load
+xmb VDDA c g2 VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ weak inversion, narrow since its gate loads c
+xmbsink g2 NB VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=112 l=16 ad=32.48 as=32.48 pd=224.58 ps=224.58  $ 28 units, 35 uA for the M2/M3 gate load
 
 * FEEDBACK SINK AND COPY
-xm2 IIN g2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=40 l=7.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 300 um^2 for matching with M3
-* At 10 uA and VHOLD = 0.30 V, M3 keeps Vds of 0.275 V against a Vdsat of 0.10 V (ss_cold)
-* and 0.15 V (ff_hot).
-xm3 s3 g2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=40 l=7.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 300 um^2, same as M2
-xmc3 IOUT vg1 s3 VSSA sky130_fd_pr__nfet_01v8_lvt w=70 l=1 ad=20.3 as=20.3 pd=140.6 ps=140.6  $ M1's density at 7 uA, so s3 stays within 60 mV of X
+xm2 IIN g2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=35 l=8.6 ad=10.15 as=10.15 pd=70.58 ps=70.58  $ 300 um^2, W/L of 4 flattens G over the input within c's headroom at ss_cold
+* At 10 uA and VHOLD = 0.30 V, M3 keeps Vds of 0.29 V against a Vdsat of 0.12 V (ss_cold)
+* and 0.18 V (ff_hot_lv).
+xm3 s3 g2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=35 l=8.6 ad=10.15 as=10.15 pd=70.58 ps=70.58  $ 300 um^2, same as M2
+xmc3 IOUT vg3 s3 VSSA sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ 0.26 uA/um at full scale, as its replica
 
 * POWER-DOWN
 * The input stays held, and d and g2 low, until M1's gate has come up after the release.
@@ -50,6 +58,7 @@ xmrdyp ready_b vg1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.
 xmrdyn ready_b vg1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ strong, so ready_b flips near 0.5 V
 xmhold IIN ready_b VHOLD VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ carries only the electrode current
 xmvg1off vg1 PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pull-downs are minimum, long for low leakage
+xmvg3off vg3 PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as above
 xmdoff d ready_b VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as above
 xmp1off p1 PD_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as above
 xmg2off g2 ready_b VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as above
@@ -65,15 +74,19 @@ xmhsrc4 hs5 PD_B hs4 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.121
 xmhsrc5 hs6 PD_B hs5 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as above
 xmhsrc6 hs7 PD_B hs6 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as above
 xmhsrc7 bhold PD_B hs7 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as above
-xmhd bhold bhold hmid VSSA sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98  $ MD's width at 0.5 uA, so B sits 0.12 to 0.21 V low at the hold current
-xmhn hmid hmid VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ MN1's width at 0.5 uA, as above
+xmhd bhold bhold hmid VSSA sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ MD's density at the hold current, so B sits 0.11 to 0.22 V low
+xmhn hmid hmid VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ MN1's density at the hold current, long since that needs less than the least width
 xmhn1 b PD bhold VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, so its leakage out of B stays in picoamps
 xmhp1 b PD_B bhold VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as above
 
 * WIRE LOADS
-cwb b VSSA 30f  $ Cc plate and M1 drain
-cwc c VSSA 10f  $ short local net
-cwg2 g2 VSSA 50f  $ across the M2/M3 centroid
-cwiin IIN VSSA 100f  $ pin to Cc and M2
-cwvg1 vg1 VSSA 30f  $ M1, replica and cascode gates
+* Estimates for a compact drawing.
+cwb b VSSA 60f  $ Cc's top-plate strap, M1 and source drains, MD's gate
+cwc c VSSA 40f  $ MP2's drain to Rc and MB's gate fingers
+cwd d VSSA 20f  $ MD's source to MN1's gate
+cwg2 g2 VSSA 100f  $ across the M2/M3 centroid to MB's source and its sink
+cwiin IIN VSSA 150f  $ pin to M1, M2, the hold switch and the CX plates
+ccbot IIN VSSA 224f  $ Cc's bottom plate (met3) to the substrate, 0.19 pF per 27 pF
+cwvg1 vg1 VSSA 60f  $ M1, its replica and the ready detector
+cwvg3 vg3 VSSA 30f  $ MC3 and its replica
 .ends ocb2

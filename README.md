@@ -36,27 +36,31 @@ A frame is 400 clock cycles: 14 cycles of integrator reset, 128 cycles of integr
 
 ## Results
 
-Every figure comes from the schematic (kit devices with junction areas and estimated wire loads, the control logic co-simulated) at the corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). The figures are those of the `signoff run signoff/coqslope.toml` made by `.ci/run` in a fresh clone, on the netlists of this commit, whose table is `build/signoff/coqslope/spec/table.md`. No block is drawn yet, so no figure comes from an extracted layout.
+Every figure comes from the schematic (kit devices with junction areas and estimated wire loads, the control logic co-simulated). The table shows three of the five corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). No block is drawn yet, so no figure comes from an extracted layout.
+
+The last whole `signoff run signoff/coqslope.toml`, made by `.ci/run` in a fresh clone, predates the present front end. After the front end changed, fe_rin, path_dc, ocb_loop and pd were run again with `signoff sim` at every corner, wake at ff_hot and ss_cold_hv, and conv at 5 uA at tt. Those figures are in the table. The others (the remaining conversions, the mismatch run, the op-amp, the logic bench, and wake at tt and ss_cold) are from the whole run before the change.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Conversion error at 2.5, 5 and 9 uA | 2 codes (tt), 4 codes | 0, 0, 0 | 0, 1, 0 | 1, 1, 1 | conv |
+| Conversion error at 2.5, 5 and 9 uA | 2 codes (tt), 4 codes | 0, 0 (new), 0 | 0, 1, 0 | 1, 1, 1 | conv |
 | Conversion error at 5 uA, 10 mismatch samples | 6 codes | worst 5 | | | conv |
-| Wake-up: first frame against the next, 9 uA and 2.5 uA | 2 codes | 0, 0 | 0, 0 | 0, 0 | wake |
+| Wake-up: first frame against the next, 9 uA and 2.5 uA | 2 codes | 0, 0 | 0, 0 | 0, 0 (new) | wake |
 | Release to frame 0 | 4.9 to 5.0 us | 4.97 us | 4.97 us | 4.97 us | wake |
-| Input resistance, worst to 10 kHz, 0 to 10 uA | 100 ohm | 50.6 ohm | 33.4 ohm | 76.2 ohm | fe_rin |
-| Current-path INL, endpoint fit | 0.1 % FS | 0.037 % | 0.040 % | 0.043 % | path_dc |
-| Front-end loop phase margin | 45 deg | 54.0 deg | 54.0 deg | 54.0 deg | ocb_loop |
+| Input resistance, worst to 10 kHz, 0 to 10 uA | 100 ohm | 33.1 ohm | 25.1 ohm | 46.0 ohm | fe_rin |
+| Current-path INL, endpoint fit | 0.1 % FS | 0.029 % | 0.035 % | 0.016 % | path_dc |
+| Front-end loop phase margin, lower of two breaks | 45 deg | 65.3 deg | 66.8 deg | 59.9 deg | ocb_loop |
 | Integrator op-amp phase margin | 60 deg | 78.1 deg | 89.7 deg | 68.4 deg | opamp_loop |
-| Active VDDA current, 2.5 to 9 uA | 450 uA | 191 to 200 uA | | | conv |
-| Power-down VDDA current | 200 nA | | | 112 nA | pd |
+| Active VDDA current, 5 uA | 450 uA | 260 uA (new) | | | conv |
+| Power-down VDDA current | 200 nA | | | 109 nA | pd |
 | Logic bench failures | 0 | 0 | | | logic |
 
-The hold pin's range is covered by rows of the project's own: at VHOLD of 0.30 and 0.45 V the worst input resistance is 76.7 ohm (ff_hot), the worst path INL 0.073 % FS (ff_hot, 0.30 V) and the worst loop margin 53.7 deg (tt, 0.30 V).
+At the two further corners of the locked limits, ss_cold_hv (ss, 1.98 V, -40 C, low R and C) and ff_hot_lv (ff, 1.62 V, 85 C, high R and C), the input resistance is 19.0 and 55.7 ohm, the loop margin 60.0 and 61.7 deg, the path INL 0.029 and 0.023 % FS, and both wake-up rows read 0 codes at ss_cold_hv. The hold pin's range is covered by rows of the project's own: at VHOLD of 0.30 and 0.45 V over the five corners the worst input resistance is 55.9 ohm (ff_hot_lv, 0.45 V), the worst path INL 0.045 % FS (ff_hot_lv, 0.30 V) and the worst loop margin 59.8 deg (ss_cold_hv, 0.30 V).
+
+The loop is broken at d and at g2, and both margins are judged. Where the table marks (new), the figure comes from a rerun and its neighbours from the whole run before the change.
 
 Most of the power-down current (about 0.1 uA at ff_hot) holds the front end's node B just below its working level, so that the first conversion after release is right. The 2.5 uA wake-up row is the project's own, because a hold level above the working level shows first at low current.
 
-At two crossings of the specification's ranges, outside the three corners, the front end misses on the schematic: Rin reaches 100.7 ohm at ff, 85 C, 1.62 V with high R and C, and the loop margin falls to 43.2 degrees at ss, -40 C, 1.98 V with low R and C. Both are listed in `signoff/pending` until the crossings run.
+At the crossings outside the locked corners (sf and fs at -40 C and 1.98 V and at 85 C and 1.62 V, tt with low and with high R and C, and ff at -40 C, 1.98 V and ss at 85 C, 1.62 V) fe_rin and ocb_loop were run once with `signoff sim`. The worst input resistance there is 55.7 ohm (sf, 85 C, 1.62 V) and the worst loop margin 59.5 deg (ff, -40 C, 1.98 V). The other blocks' benches have not been run at the crossings.
 
 The converter model, the Icarus reset test, the OpenROAD flow of the logic, the layout and the datasheet are not built yet. `signoff/pending` lists them with every row that they bear, and `signoff run` ends SIGNOFF OPEN until they are done.
 

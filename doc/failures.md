@@ -66,6 +66,7 @@ The PB bus wakes about 2 us after NB, so M1's gate was dead while M2 already pul
 
 - Zin read 969 ohm because X follows VHOLD, so the hold resistor appeared in series with the measurement. The AC test current now returns to ground.
 - A false operating point at 116 V came from ngspice's `vector(4)`, which holds 0 to 3, so one case ran with Iin = 1 A.
+- The loop broken at g2 by the same voltage forcing as at d read 30.2 degrees where the d break read 43.2 (ss_cold_hv, 10 uA, no electrode, schematic before the change below). Middlebrook's injection at both breaks of a scratch copy with split nets read 43.1 and 43.2 degrees, so the g2 forcing reads low: the forced g2 drives c through MB's gate capacitance and loads c with all of it, and c is a 45 kohm node. Both breaks are printed and the lower one is judged. On the present front end the g2 break reads up to 4 degrees lower.
 
 ## Comparator: hysteresis from the NAND latch
 
@@ -96,3 +97,18 @@ The loop cannot be broken in series at Cf, which lies inside integ, and an integ
 ## Front end: wake-up overshoot at high supply
 
 The first hold of B in power-down was a replica fed from the PD line, whose current follows VDDD. At 1.98 V it held B up to 100 mV above its working level, and at wake-up the M2/M3 gates overshot, pulled X down, and Cc recovered at 2 uA. A 2.5 uA conversion 5 us after release read 17 codes high at ff_hot, while the 9 uA row passed, because B's working level is lowest at low current. The replica now runs from VDDA through a long stack and holds B below its working level at every corner, and the wake bench runs at 2.5 uA as well.
+
+## Front end: margin at five corners
+
+The front end missed at ff_hot_lv (Rin 101 ohm at zero input) and ss_cold_hv (43.2 degrees at 10 uA without the electrode). The attempts below were scratch runs of the ocb_loop and fe_rin benches on the schematic, at ss_cold_hv and ff_hot_lv, with the loop broken at d and at g2.
+
+- Wire loads raised to a compact drawing's, and Cc's bottom plate moved to X, with the old sizes: 101.1 ohm, and 40.1 degrees at d and 28.5 at g2. Every later attempt carries these loads.
+- M1's bias raised from 2 to 2.5 uA alone: 67.3 ohm, but 37.9 and 26.7 degrees, because G at 10 uA rose with G at zero input.
+- Rc halved to 22 kohm (MN1's current doubled) and MB narrowed to 40 um: 70.1 ohm, 49.6 and 46.4 degrees. AC-grounding M1's gate in a scratch copy gained 6 to 11 degrees, which traced the rest to MC3: M3's drain signal reached M1 through MC3's gate capacitance. Raising the replica current on M1's gate fourfold recovered only half of it (52.9 and 48.8 degrees) and raised Rin to 74.8 ohm. MC3 now has its own gate replica.
+- A 10 kohm res_high_po in series with Cc: above Cc's corner (about 0.6 MHz) the loop gain rises by 1 + gm1 Rz, so the crossing without the electrode at 10 uA moved from 8.8 to 15.9 MHz and the margin fell to 17.8 degrees. With 20 kohm and 16 pF it went negative. No series resistor is used.
+- M2/M3 at 30/10 um to flatten G: c reached 1.46 V at ss_cold and 10 uA, MP2 was left 0.16 V of Vsd, and Rin at 10 uA rose from 9 to 43 ohm as the loop lost gain. A 48 um MP2 did not recover it. M2/M3 are 35/8.6 um.
+- With I = 3 uA and s3 matched to X at 7.5 uA, path INL at VHOLD 0.30 V reached 0.083 % FS (M2/M3 40/7.5), 0.114 % (35/8.6) and 0.187 % (30/10) at ff_hot_lv (path_dc). MC3's replica now matches s3 to X at 13 uA, and the worst is 0.045 %.
+- MN1 widened to 60 um to bring B down at ss_cold: its deeper weak inversion raised G, and the margin at ff_cold_hv fell from 59.6 to 54.8 degrees. MD was widened instead.
+- With the new MD and MN1 currents the power-down hold left B 0.18 to 0.29 V below its working level, against 0.11 to 0.20 V before. The hold replicas were resized to the new densities, which gives 0.11 to 0.22 V.
+
+Kept: I = 3 uA, MC3 on its own gate replica, Rc of 22 kohm without the trim source into c, MD at 5 uA, MP1/MP2 of 32 um, MB of 40 um, M2/M3 of 35/8.6 um, Cc of 32 pF and 80 pF on X.
