@@ -6,7 +6,8 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "polyres": (66, 13),
+    "rpm": (86, 20),
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
@@ -73,14 +74,15 @@ def cuts(cell, layer, area, size, pitch):
 
 
 def via(cell, x, y, bottom="met1", top="met2"):
-    """A via stack centred on (x, y), with pads on every metal it passes."""
-    layer = bottom
+    """A via stack centred on (x, y), with pads on every metal it passes. Returns the pads as (metal, box)."""
+    layer, pads = bottom, []
     while layer != top:
         cut, size, lower, upper, above = VIAS[layer]
         rect(cell, cut, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
-        rect(cell, layer, x - lower // 2, y - lower // 2, x + lower // 2, y + lower // 2)
-        rect(cell, above, x - upper // 2, y - upper // 2, x + upper // 2, y + upper // 2)
+        pads.append((layer, rect(cell, layer, x - lower // 2, y - lower // 2, x + lower // 2, y + lower // 2)))
+        pads.append((above, rect(cell, above, x - upper // 2, y - upper // 2, x + upper // 2, y + upper // 2)))
         layer = above
+    return pads
 
 
 # TRANSISTORS
@@ -160,6 +162,17 @@ def gate_contacts(cell, bar):
     return put(cell, "met1", mcons.enlarged(60, 60))
 
 
+def common_centroid(first, second):
+    """A symmetric order of first 'A' and second 'B', interleaved as evenly as the counts allow."""
+    assert first % 2 == 0 or second % 2 == 0, "two odd counts have no symmetric order"
+    wanted = {"A": first // 2, "B": second // 2}
+    half = []
+    for _ in range(sum(wanted.values())):
+        lag = {name: (half.count(name) + 0.5) / count for name, count in wanted.items() if half.count(name) < count}
+        half.append(min(lag, key=lag.get))
+    return half + ["A"] * (first % 2) + ["B"] * (second % 2) + half[::-1]
+
+
 # TAPS
 
 
@@ -191,10 +204,38 @@ def guard_ring(cell, kind, outer, width):
 # MIM CAPACITOR
 
 
-def mim_unit(cell, x, y, size):
-    """A cap_mim_m3_1 plate of size x size dbu at (x, y). Returns (top plate met4, bottom plate met3)."""
+def mim_unit(cell, x, y, size, band=None):
+    """A cap_mim_m3_1 plate of size x size dbu at (x, y). Returns (top plate met4, bottom plate met3).
+
+    band contacts the top plate through a met4 strip of that height across its middle, rather than
+    through met4 over the whole plate."""
     capm = rect(cell, "capm", x, y, x + size, y + size)
     bottom = put(cell, "met3", capm.enlarged(500, 500))
-    cuts(cell, "via3", capm.enlarged(-500, -500), 200, 600)
-    top = put(cell, "met4", capm.enlarged(-200, -200))
+    inner = capm.enlarged(-200, -200)
+    if band is not None:
+        middle = capm.center().y
+        inner = db.Box(inner.left, middle - band // 2, inner.right, middle + band - band // 2)
+    top = put(cell, "met4", inner)
+    cuts(cell, "via3", inner.enlarged(-300, -300), 200, 600)
     return top, bottom
+
+
+# POLY RESISTOR
+
+
+def resistor(cell, x, y, length):
+    """A res_high_po of 0.35 um, its body from x to x + length along y. Returns the (left, right) met1 heads.
+
+    The heads are those of the kit's 0.35 um cell: a 2 um licon bar in a 2.16 um poly head."""
+    body = rect(cell, "polyres", x, y - 175, x + length, y + 175)
+    rect(cell, "poly", x - 2080, y - 175, x + length + 2080, y + 175)
+    rect(cell, "psdm", x - 2190, y - 285, x + length + 2190, y + 285)
+    rect(cell, "npc", x - 2175, y - 270, x + length + 2175, y + 270)
+    rect(cell, "rpm", x - 2280, y - 635, x + length + 2280, y + 635)
+    heads = []
+    for start, step in ((body.left, -1), (body.right, 1)):
+        rect(cell, "licon", start, y - 95, start + step * 2000, y + 95)
+        li = rect(cell, "li", start - step * 80, y - 175, start + step * 2080, y + 175)
+        cuts(cell, "mcon", li.enlarged(-60, 0), CUT, MCON_PITCH)
+        heads.append(rect(cell, "met1", start - step * 55, y - 125, start + step * 2050, y + 125))
+    return heads

@@ -4,10 +4,64 @@
 xm1 b vg1 IIN VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ weak inversion, gm1 near I/(n UT)
 xmisrc isrc PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=12.8 l=8 ad=3.712 as=3.712 pd=26.18 ps=26.18  $ 1.6 units, I = 2 uA
 xmiscas b PC isrc VDDA sky130_fd_pr__pfet_01v8_lvt w=12.8 l=1 ad=3.712 as=3.712 pd=26.18 ps=26.18  $ 1.6 units
-xcc IIN b sky130_fd_pr__cap_mim_m3_1 w=116 l=116  $ Cc, 27 pF for 55 degrees at Iin = 0 with the electrode at ff_hot
-xcx0 IIN VSSA sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ 60 pF least load on X, so the loop crosses below 7 MHz without the electrode
-xcx1 IIN VSSA sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ as above
-xcx2 IIN VSSA sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ as above
+* Cc and CX are arrays of 28 um unit plates on one met3 sheet, which is X. Cc's top plate is
+* on b, so that the sheet's parasitic to the substrate lands on X and not on b, and CX's top
+* plate is on VSSA.
+xcc0 b IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ Cc, 17 units, 26.9 pF for 55 degrees at Iin = 0 with the electrode at ff_hot
+xcc1 b IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcc2 b IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcc3 b IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcc4 b IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcc5 b IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcc6 b IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcc7 b IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcc8 b IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcc9 b IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcc10 b IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcc11 b IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcc12 b IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcc13 b IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcc14 b IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcc15 b IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcc16 b IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx0 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ CX, 38 units, 60.2 pF least load on X, so the loop crosses below 7 MHz without the electrode
+xcx1 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx2 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx3 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx4 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx5 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx6 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx7 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx8 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx9 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx10 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx11 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx12 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx13 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx14 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx15 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx16 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx17 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx18 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx19 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx20 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx21 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx22 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx23 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx24 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx25 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx26 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx27 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx28 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx29 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx30 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx31 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx32 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx33 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx34 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx35 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx36 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
+xcx37 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ as above
 
 * GATE OF M1
 xmrsrc rsrc PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit
@@ -70,10 +124,4 @@ xmhn hmid hmid VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.5 ad=0.174 as=0.1
 xmhn1 b PD bhold VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, so its leakage out of B stays in picoamps
 xmhp1 b PD_B bhold VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as above
 
-* WIRE LOADS
-cwb b VSSA 30f  $ Cc plate and M1 drain
-cwc c VSSA 10f  $ short local net
-cwg2 g2 VSSA 50f  $ across the M2/M3 centroid
-cwiin IIN VSSA 100f  $ pin to Cc and M2
-cwvg1 vg1 VSSA 30f  $ M1, replica and cascode gates
 .ends ocb2
