@@ -36,7 +36,7 @@ A frame is 400 clock cycles: 14 cycles of integrator reset, 128 cycles of integr
 
 ## Results
 
-Every figure in this table comes from the schematic (kit devices with junction areas and estimated wire loads, the control logic co-simulated) at the corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). The figures are those of the `signoff run signoff/coqslope.toml` made by `.ci/run` in a fresh clone before mirror4 was drawn, whose table is `build/signoff/coqslope/spec/table.md`. The chain now simulates the extracted mirror4, and the runs made on it are under Layout below.
+Every figure in this table comes from the schematic (kit devices with junction areas and estimated wire loads, the control logic co-simulated) at the corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). The figures are those of the `signoff run signoff/coqslope.toml` made by `.ci/run` in a fresh clone before mirror4 was drawn, whose table is `build/signoff/coqslope/spec/table.md`. The chain now simulates the extracted mirror4 and ocb2, and the runs made on them are under Layout below.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -58,9 +58,13 @@ Most of the power-down current (about 0.1 uA at ff_hot) holds the front end's no
 
 At two crossings of the specification's ranges, outside the three corners, the front end misses on the schematic: Rin reaches 100.7 ohm at ff, 85 C, 1.62 V with high R and C, and the loop margin falls to 43.2 degrees at ss, -40 C, 1.98 V with low R and C. Both are listed in `signoff/pending` until the crossings run.
 
-The converter model, the Icarus reset test, the OpenROAD flow of the logic, the layout of ocb2 and the datasheet are not built yet. `signoff/pending` lists them with every row that they bear, and `signoff run` ends SIGNOFF OPEN until they are done.
+The converter model, the Icarus reset test, the OpenROAD flow of the logic and the datasheet are not built yet. `signoff/pending` lists them with every row that they bear, and `signoff run` ends SIGNOFF OPEN until they are done.
 
 ## Layout
+
+Each drawn block is one klayout.db script in `layout/`, on the device helpers of `layout/devices.py`, and `make layout` writes its GDS under `build/layout/` and renders its PNG in `doc/`. Both drawn blocks are simulated as their extracted netlists in every row of the chain.
+
+### mirror4
 
 mirror4 is drawn by one klayout.db script, `layout/mirror4.py`, on the device helpers of `layout/devices.py`. `make layout` writes `build/layout/mirror4.gds` and renders `doc/layout_mirror4.png`.
 
@@ -90,6 +94,67 @@ The extracted wiring puts 88 fF on IIN, 50 fF on pcas and 8 fF on steer, against
 | Conversion at 5 uA, code and error | tt | 128, 0 codes | 128, 0 codes |
 | Integrator output at the end of integration | tt | 0.86200 V | 0.86197 V |
 | Active VDDA current | tt | 194.98 uA | 194.98 uA |
+
+### ocb2
+
+ocb2 is drawn by `layout/ocb2.py`, which writes `build/layout/ocb2.gds` and renders `doc/layout_ocb2.png`.
+
+![ocb2 layout](doc/layout_ocb2.png)
+
+The MIM capacitors fill a subcell of their own (`ocb2_caps`) in the upper part of the block. The 38 units of the X capacitors lie in the lower rows and the 17 units of Cc above them, every unit a 28 um plate, on one met3 sheet that is X. The top plates of Cc are collected on met4 to b at the left and those of the X capacitors to VSSA at the right. The sheet's parasitic to the substrate therefore lands on X, which carries 60 pF, and none of it on b. Each top plate is contacted through a 2 um met4 band across its middle (see Design failures, "Ocb2 layout: MIM top plates counted twice").
+
+Below the capacitors, six rows of devices lie between tap strips, which close a ring round each row with the block's guard ring.
+
+| Row | Devices |
+|---|---|
+| N1 | M1 and M1r side by side in the same orientation, the hold switch, a tap strip, M2 and M3 in common centroid (drain columns A B B A, a dummy finger at each end) and their cascode MC3 beside them |
+| N2 | the sinks of MB and MD |
+| N3 | MB, Rc, MN1, MD and its header, a tap strip, the power-down NMOS |
+| PH | MP1 and MP2 in common centroid with dummies, the power-down PMOS, the cascodes MISCAS and MRCAS side by side |
+| PL | MCP, the sources MISRC and MRSRC side by side, each under its cascode |
+| PS | the eight-device hold stack |
+
+PH, PL and PS share one n-well with its own ring of taps. Nets run on met2 straps and risers to met3 tracks in the channels between rows, and the nets that span channels run on met4 spines at the left. The rows on the two sides of a channel reach separate groups of tracks, so that risers never cross, and the script stops if metal of two nets comes closer than its spacing. Loop nodes lie between quiet tracks, and Rc, MB, MP2 and MCP sit together by the spines to keep node c small. The ports are labelled in the top cell, and so are the inner nets b, c, d, g2, vg1, p1, ready_b, bhold, hmid, s3, isrc, rsrc and dtop. Every device's W, L and finger count, Rc's length and the unit counts of Cc and of the X capacitors are constants at the top of the script. Two trial resizings, one with M1's bias at 2.5 uA and larger M2/M3, MB, MBSINK, Rc and 20 + 30 units, the other with smaller devices, eight-finger M2/M3 and 12 + 44 units, were drawn DRC- and LVS-clean from the constants alone (trial runs outside the project).
+
+`signoff/ocb2.toml` signs the block off alone at tt, ff_cold_hv (ff, 1.98 V, -40 C, low R and C) and ss_hot_lv (ss, 1.62 V, 85 C, high R and C). Its row is ocb2's own loop margin, from `bench/ocb2_loop.spice`, which biases ocb2 with the bias block, holds IOUT 0.5 V below VDDA near mirror4's input level and breaks the loop at d as the chain's loop bench does, at 0 and 10 uA with and without the electrode. Its planted fault draws Cc's plates the other way round, which LVS catches by the MIM's terminal order. The figures below are from `signoff run signoff/ocb2.toml -j 2`, which ends SIGNOFF OPEN in 12 s because the loop row is missed (it is listed in `signoff/pending`), and the net capacitances from `signoff extract signoff/ocb2.toml ocb2`.
+
+| Figure | Value |
+|---|---|
+| Area (ocb2.area_um2) | 76314 um^2, 187 x 408 um |
+| DRC, KLayout and Magic | no violation |
+| LVS | 93 devices and 11 ports match |
+| Extracted wiring (ocb2.wiring_fF) | 3040 fF |
+| Planted fault, Cc's plates swapped | caught by lvs |
+
+| Net | Extracted wiring | Estimate the schematic carried |
+|---|---|---|
+| X (IIN) | 1275 fF, of which 1105 fF to VSSA and 159 fF to b | 100 fF |
+| b | 235 fF, of which 159 fF to X | 30 fF |
+| c | 34 fF | 10 fF |
+| d | 46 fF | none |
+| g2 | 103 fF | 50 fF |
+| vg1 | 88 fF | 30 fF |
+
+Magic's coefficients put about 145 fF of the capacitance between b and X, and about 320 fF of that between X and VSSA, in the met4 bands inside the plates, where the plate shields them in silicon.
+
+| Loop margin, worst of the four cases | tt | ff_cold_hv | ss_hot_lv |
+|---|---|---|---|
+| Schematic | 54.8 deg | 43.8 deg | 58.0 deg |
+| Extracted | 54.2 deg | 43.4 deg | 57.8 deg |
+
+The worst case is 10 uA without the electrode at tt and ff_cold_hv, and 0 uA with the electrode at ss_hot_lv. The schematic row is the same bench with `--schematic`.
+
+In the chain, with both blocks extracted, the figures below are from `signoff sim signoff/coqslope.toml fe_rin --corner ff_hot_lv` and `signoff sim signoff/coqslope.toml ocb_loop --corner ss_cold_hv`, and the schematic column is the same with `--schematic`, on the schematic of this commit, which no longer carries the estimated wire loads. Both rows are missed already on the schematic, and the front end is being redesigned.
+
+| Figure | Corner | Schematic | Extracted |
+|---|---|---|---|
+| Rin at Iin = 0 | ff_hot_lv | 101.3 ohm | 105.1 ohm |
+| Rin at Iin = 0, VHOLD 0.45 V | ff_hot_lv | 101.7 ohm | 105.5 ohm |
+| Rin at 10 uA | ff_hot_lv | 22.3 ohm | 23.2 ohm |
+| Loop margin, 10 uA without the electrode | ss_cold_hv | 43.5 deg | 43.4 deg |
+| Loop margin, the same at VHOLD 0.30 V | ss_cold_hv | 43.3 deg | 43.2 deg |
+
+Of the 3.8 ohm that the drawing adds to Rin, 0.75 ohm comes from the wiring (0.5 ohm of it between b and X) and the rest from the drawn devices. M1's 2.5 um fingers, the widest that M1 and M1r can share at 8:5, have 1.4 % less gm/Id than the schematic's single 20 um device (scratch runs at ff_hot_lv).
 
 ## Use
 

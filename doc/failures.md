@@ -100,3 +100,20 @@ The first hold of B in power-down was a replica fed from the PD line, whose curr
 ## Mirror4 layout: resized units out of the well taps' reach
 
 The first layout script placed n-well taps only above and below the rows of 4:1 units and cascodes. It passed both DRC decks and LVS as drawn, but a trial resize to two cascode fingers of 20 um failed Magic's LU.3 (19 places), because the middle of a tall finger was more than 15 um from a tap, and a trial with single-finger units made the block narrower than the cancel strings, which then ran through the guard ring. Tap strips now run between the columns and below the cascodes, and the block takes the width of its widest row. Units and cascodes of one to five fingers then passed DRC and LVS (trial runs outside the project).
+
+## Ocb2 layout: first DRC
+
+- A tap strip between two groups of devices ran into the horizontal strips, and its licons overlapped theirs (licon.1 to licon.3). The strip now ends at the horizontal strips.
+- The VSSA via stack from met4 down to the ring, and a track whose only landing lay under its spine, left met3 under the 0.24 um² minimum area (m3.6). The stack has a 0.5 um met3 pad, and every track is at least 0.8 um long.
+
+## Ocb2 layout: MIM top plates counted twice
+
+The first extraction put 1.21 pF between X and b beside Cc, and about 2.7 pF between X and VSSA beside the X capacitors, because Magic counts met4 over met3 inside a MIM plate as wiring (84 aF/um²), although the capm plate between them is at the met4's potential. Each top plate is now contacted through a 2 um met4 band across its middle instead of full met4, which leaves 159 fF between X and b.
+
+## Ocb2 layout: wiring on c
+
+With Rc and MCP at the far ends of their rows, node c carried 75 fF of wiring and the block's loop bench read 38.7 degrees at ff_cold_hv (10 uA, no electrode), against 43.8 on the schematic. Every femtofarad on c acts through Rc. Rc, MB, MP2 and MCP now sit together at the left, next to the spines, and c carries 34 fF. The margin then read 41.4 degrees, still with the narrow sources of the next entry.
+
+## Ocb2 layout: PMOS sources in narrow fingers
+
+The first drawing split MISRC and MRSRC into 1.6 um fingers, eight and five, so that M1's and the replica's sources shared one finger. The extracted chain then read Rin = 76 ohm at ff_hot_lv against 101 ohm on the schematic, because the narrow-width shift made MISRC carry 2.42 uA instead of 2.01 uA (scratch run of the single device against its fingers), and M1's bias and the loop gain rose with it. Sources mirrored from PB now keep fingers at least as wide as the 8 um bias unit, so MISRC and MRSRC are single fingers as in the schematic. The extracted chain reads 105.1 ohm and the block's loop 43.4 degrees at ff_cold_hv.
