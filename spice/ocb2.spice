@@ -4,13 +4,37 @@
 xm1 b vg1 IIN VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ weak inversion, gm1 near I/(n UT)
 xmisrc isrc PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=19.2 l=8 ad=5.568 as=5.568 pd=38.98 ps=38.98  $ 2.4 units, I = 3 uA, since Rin at zero input falls as 1/I^2
 xmiscas b PC isrc VDDA sky130_fd_pr__pfet_01v8_lvt w=19.2 l=1 ad=5.568 as=5.568 pd=38.98 ps=38.98  $ 2.4 units
-* Cc's top plate is on B and its bottom plate on X, where 80 pF swamps the plate's
-* parasitic to the substrate.
-xcc b IIN sky130_fd_pr__cap_mim_m3_1 w=126 l=126  $ Cc, 32 pF for 60 degrees at zero input with the electrode at ff_hot
-xcx0 IIN VSSA sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ 80 pF least load on X, so the loop crosses below 7.5 MHz without the electrode
-xcx1 IIN VSSA sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ as above
-xcx2 IIN VSSA sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ as above
-xcx3 IIN VSSA sky130_fd_pr__cap_mim_m3_1 w=100 l=100  $ as above
+* Cc and CX are arrays of unit plates on one met3 sheet, which is X. Cc's top plate is on b,
+* so that the sheet's parasitic to the substrate lands on X, where 80 pF swamps it, and CX's
+* top plate is on VSSA.
+xcc0 b IIN sky130_fd_pr__cap_mim_m3_1 w=44.56 l=44.56  $ Cc, 32 pF in eight units for 60 degrees at zero input with the electrode at ff_hot
+xcc1 b IIN sky130_fd_pr__cap_mim_m3_1 w=44.56 l=44.56  $ as above
+xcc2 b IIN sky130_fd_pr__cap_mim_m3_1 w=44.56 l=44.56  $ as above
+xcc3 b IIN sky130_fd_pr__cap_mim_m3_1 w=44.56 l=44.56  $ as above
+xcc4 b IIN sky130_fd_pr__cap_mim_m3_1 w=44.56 l=44.56  $ as above
+xcc5 b IIN sky130_fd_pr__cap_mim_m3_1 w=44.56 l=44.56  $ as above
+xcc6 b IIN sky130_fd_pr__cap_mim_m3_1 w=44.56 l=44.56  $ as above
+xcc7 b IIN sky130_fd_pr__cap_mim_m3_1 w=44.56 l=44.56  $ as above
+xcx0 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=44.56 l=44.56  $ 80 pF in 20 units, least load on X, so the loop crosses below 7.5 MHz without the electrode
+xcx1 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=44.56 l=44.56  $ as above
+xcx2 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=44.56 l=44.56  $ as above
+xcx3 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=44.56 l=44.56  $ as above
+xcx4 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=44.56 l=44.56  $ as above
+xcx5 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=44.56 l=44.56  $ as above
+xcx6 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=44.56 l=44.56  $ as above
+xcx7 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=44.56 l=44.56  $ as above
+xcx8 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=44.56 l=44.56  $ as above
+xcx9 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=44.56 l=44.56  $ as above
+xcx10 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=44.56 l=44.56  $ as above
+xcx11 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=44.56 l=44.56  $ as above
+xcx12 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=44.56 l=44.56  $ as above
+xcx13 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=44.56 l=44.56  $ as above
+xcx14 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=44.56 l=44.56  $ as above
+xcx15 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=44.56 l=44.56  $ as above
+xcx16 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=44.56 l=44.56  $ as above
+xcx17 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=44.56 l=44.56  $ as above
+xcx18 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=44.56 l=44.56  $ as above
+xcx19 VSSA IIN sky130_fd_pr__cap_mim_m3_1 w=44.56 l=44.56  $ as above
 
 * GATE OF M1
 xmrsrc rsrc PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit
@@ -79,14 +103,4 @@ xmhn hmid hmid VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.4 ad=0.1218 as=0
 xmhn1 b PD bhold VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, so its leakage out of B stays in picoamps
 xmhp1 b PD_B bhold VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as above
 
-* WIRE LOADS
-* Estimates for a compact drawing.
-cwb b VSSA 60f  $ Cc's top-plate strap, M1 and source drains, MD's gate
-cwc c VSSA 40f  $ MP2's drain to Rc and MB's gate fingers
-cwd d VSSA 20f  $ MD's source to MN1's gate
-cwg2 g2 VSSA 100f  $ across the M2/M3 centroid to MB's source and its sink
-cwiin IIN VSSA 150f  $ pin to M1, M2, the hold switch and the CX plates
-ccbot IIN VSSA 224f  $ Cc's bottom plate (met3) to the substrate, 0.19 pF per 27 pF
-cwvg1 vg1 VSSA 60f  $ M1, its replica and the ready detector
-cwvg3 vg3 VSSA 30f  $ MC3 and its replica
 .ends ocb2
