@@ -10,45 +10,50 @@ from devices import (BAR, GATE_GAP, SD, common_centroid, dbu, guard_ring, label,
 ROOT = Path(__file__).resolve().parents[1]
 
 # DEVICE SIZES (W um, L um, fingers)
-M1 = (20, 1, 8)                 # xm1
-M1R = (12.5, 1, 5)              # xm1r, M1's finger
+# M1 and M1r share a 1.665 um finger at 12:5, the ratio of their currents, 0.1 % under the
+# schematic's widths.
+M1 = (19.98, 1, 12)             # xm1
+M1R = (8.325, 1, 5)             # xm1r
+M3R = (4.8, 1, 1)               # xm3r, near MC3's finger
 # Sources mirrored from PB keep fingers at least as wide as the 8 um bias unit, because narrow
 # fingers move their current (eight 1.6 um fingers of MISRC gave 20 % more at ff_hot_lv).
-MISRC = (12.8, 8, 1)            # xmisrc
-MISCAS = (12.8, 1, 2)           # xmiscas
+MISRC = (19.2, 8, 2)            # xmisrc
+MISCAS = (19.2, 1, 4)           # xmiscas
 MRSRC = (8, 8, 1)               # xmrsrc
 MRCAS = (8, 1, 2)               # xmrcas
-M2 = (40, 7.5, 4)               # xm2
-M3 = (40, 7.5, 4)               # xm3, M2's finger
-MC3 = (70, 1, 14)               # xmc3
-MD = (16, 0.5, 4)               # xmd
+MR3SRC = (8, 8, 1)              # xmr3src
+MR3CAS = (8, 1, 2)              # xmr3cas
+M2 = (35, 8.6, 4)               # xm2
+M3 = (35, 8.6, 4)               # xm3, M2's finger
+MC3 = (50, 1, 10)               # xmc3
+MD = (48, 0.5, 10)              # xmd
 MDTOP = (4, 0.15, 1)            # xmdtop
-MDSINK = (8, 16, 1)             # xmdsink
+MDSINK = (16, 16, 1)            # xmdsink
 MN1 = (30, 0.5, 6)              # xmn1
-MP1 = (16, 0.5, 4)              # xmp1
-MP2 = (16, 0.5, 4)              # xmp2, MP1's finger
-MCP = (24, 8, 3)                # xmcp
-MB = (80, 0.5, 16)              # xmb
+MP1 = (32, 0.5, 4)              # xmp1
+MP2 = (32, 0.5, 4)              # xmp2, MP1's finger
+MB = (40, 0.5, 8)               # xmb
 MBSINK = (112, 16, 7)           # xmbsink
 MRDYP = (0.42, 20, 1)           # xmrdyp
 MRDYN = (2, 0.5, 1)             # xmrdyn
 MHOLD = (2, 0.15, 1)            # xmhold
 MVG1OFF = (1, 0.5, 1)           # xmvg1off
+MVG3OFF = (1, 0.5, 1)           # xmvg3off
 MDOFF = (1, 0.5, 1)             # xmdoff
 MP1OFF = (1, 0.5, 1)            # xmp1off
 MG2OFF = (1, 0.5, 1)            # xmg2off
 MHSRC = (0.42, 20, 8)           # xmhsrc0-7 in series, W and L of each
-MHD = (3.2, 0.5, 1)             # xmhd
-MHN = (0.6, 0.5, 1)             # xmhn
+MHD = (2.4, 0.5, 1)             # xmhd
+MHN = (0.42, 1.4, 1)            # xmhn
 MHN1 = (1, 0.5, 1)              # xmhn1
 MHP1 = (1, 0.5, 1)              # xmhp1
-RC = 48                         # xrc, L um of a 0.35 um res_high_po
+RC = 24                         # xrc, L um of a 0.35 um res_high_po
 
 # MIM ARRAYS
-MIM_SIDE = 28                   # um, every unit plate
-CC_UNITS = 17                   # xcc, top plate on b, bottom plate on X
-CX_UNITS = 38                   # xcx, top plate on VSSA, bottom plate on X
-MIM_COLUMNS = 6
+MIM_SIDE = 44.56                # um, every unit plate, as xcc and xcx
+CC_UNITS = 8                    # xcc, top plate on b, bottom plate on X
+CX_UNITS = 20                   # xcx, top plate on VSSA, bottom plate on X
+MIM_COLUMNS = 4
 
 # FLOORPLAN (um)
 RING = 0.5                      # every tap strip
@@ -68,12 +73,15 @@ X_STRIP = 2.0                   # met3 from the sheet down to the X landings
 
 # TRACKS, TOP FIRST, AND SPINES, LEFT FIRST
 # Loop nets (b, d, p1, c, g2) lie between quiet ones, and the rows on either side of a channel
-# reach separate groups of tracks, so that their risers never cross.
-C1_TRACKS = ["b", "ready_b", "vg1", "g2", "NB", "d"]                                    # N1 above g2, N2 below
-C3_UPPER = ["d", "PD", "g2", "hmid", "b", "ready_b", "p1", "bhold", "c", "PD_B", "vg1"]   # from row N3
-C3_LOWER = ["b", "ready_b", "p1", "bhold", "c", "PD_B", "vg1", "PC"]                     # from row PH
-C4_TRACKS = ["PB", "c", "bhold", "PD_B"]
-SPINES = ["b", "PD_B", "g2", "vg1", "d", "ready_b", "c", "bhold", "p1"]
+# reach separate groups of tracks, so that their risers never cross. Only c, PD_B and p1 have one
+# track for both rows of channel C3, which spares c and p1 a spine. vg1 and vg3 are kept apart,
+# because vg3 carries M3's drain signal through MC3's gate capacitance.
+C1_TRACKS = ["vg1", "b", "ready_b", "vg3", "g2", "NB", "d"]                     # N1 above g2, N2 below
+C3_UPPER = ["d", "PD", "g2", "hmid", "b", "vg1", "ready_b", "vg3", "bhold"]     # from row N3
+C3_SHARED = ["c", "PD_B", "p1"]
+C3_LOWER = ["PC", "b", "vg1", "ready_b", "vg3", "bhold"]                        # from row PH
+C4_TRACKS = ["PB", "bhold", "PD_B"]
+SPINES = ["b", "PD_B", "g2", "bhold", "vg1", "ready_b", "vg3", "d"]
 PORTS_ON_TRACKS = ["VHOLD", "NB", "PD", "PD_B", "PB", "PC"]
 SPACE = {"met2": 140, "met3": 300, "met4": 300}
 
@@ -219,20 +227,20 @@ def pair(row, kind, first, second, lvt=False):
 
 
 def capacitors(layout):
-    """The X capacitors in the lower rows and Cc in the upper rows, on one met3 sheet (X). Their top
-    plates are collected on met4, to VSSA at the right and to b at the left.
+    """Cc in the lower rows and the X capacitors above it, on one met3 sheet (X). Their top plates are
+    collected on met4, to b at the left and to VSSA at the right.
 
     Magic counts met4 over met3 inside a plate as wiring on top of the MIM, though the plate shields it,
     so each top plate is contacted through a band and not covered."""
     cell = layout.create_cell("ocb2_caps")
     side, margin, band, half = dbu(MIM_SIDE), dbu(MIM_MARGIN), dbu(BAND), dbu(WIRE) // 2
     step = side + dbu(MIM_SPACE)
-    first_cc = -(-CX_UNITS // MIM_COLUMNS)
-    nets = {divmod(index, MIM_COLUMNS): "VSSA" for index in range(CX_UNITS)}
-    for index in range(CC_UNITS):
+    first_cx = -(-CC_UNITS // MIM_COLUMNS)
+    nets = {divmod(index, MIM_COLUMNS): "b" for index in range(CC_UNITS)}
+    for index in range(CX_UNITS):
         row, column = divmod(index, MIM_COLUMNS)
-        nets[first_cc + row, column] = "b"
-    rows = first_cc - (-CC_UNITS // MIM_COLUMNS)
+        nets[first_cx + row, column] = "VSSA"
+    rows = first_cx - (-CX_UNITS // MIM_COLUMNS)
     width = 2 * margin + MIM_COLUMNS * step - dbu(MIM_SPACE)
     height = 2 * margin + rows * step - dbu(MIM_SPACE)
     rect(cell, "met3", 0, 0, width, height)
@@ -268,13 +276,13 @@ def draw(top, caps, caps_width, caps_height):
 
     # VERTICAL PLAN
     height_ps = dbu(MHSRC[0])
-    height_pl = max(finger(device) for device in (MISRC, MRSRC, MCP))
-    height_ph = max(finger(device) for device in (MISCAS, MRCAS, MP1, MP2, MP1OFF, MHP1, MRDYP))
+    height_pl = max(finger(device) for device in (MISRC, MRSRC, MR3SRC))
+    height_ph = max(finger(device) for device in (MISCAS, MRCAS, MR3CAS, MP1, MP2, MP1OFF, MHP1, MRDYP))
     rpm = 1270                  # round Rc's body
-    height_n3 = max(rpm, *(finger(device) for device in (MB, MN1, MD, MDTOP, MDOFF, MG2OFF, MRDYN, MVG1OFF, MHN1, MHD,
-                                                         MHN)))
+    height_n3 = max(rpm, *(finger(device) for device in (MB, MN1, MD, MDTOP, MDOFF, MG2OFF, MRDYN, MVG1OFF,
+                                                         MVG3OFF, MHN1, MHD, MHN)))
     height_n2 = max(finger(MBSINK), finger(MDSINK))
-    height_n1 = max(finger(device) for device in (M1, M1R, MHOLD, M2, M3, MC3))
+    height_n1 = max(finger(device) for device in (M1, M1R, M3R, MHOLD, M2, M3, MC3))
     well_bottom = ring + dbu(WELL_SPACE)
     ntap_bottom = well_bottom + dbu(WELL_OVERLAP)
     row_ps = ntap_bottom + ring + gap
@@ -283,9 +291,11 @@ def draw(top, caps, caps_width, caps_height):
     row_pl = ntap_c4 + ring + clear + len(C4_TRACKS) * pitch + clear + depth
     ntap_s4 = row_pl + height_pl + gap
     row_ph = ntap_s4 + ring + gap
-    c3_lower = tracks(C3_LOWER, row_ph + height_ph + depth + clear)
-    c3 = tracks(C3_UPPER, row_ph + height_ph + depth + clear + len(C3_LOWER) * pitch)
-    ntap_top = row_ph + height_ph + depth + 2 * clear + (len(C3_LOWER) + len(C3_UPPER)) * pitch
+    c3_bottom = row_ph + height_ph + depth + clear
+    shared = tracks(C3_SHARED, c3_bottom + len(C3_LOWER) * pitch)
+    c3_lower = {**tracks(C3_LOWER, c3_bottom), **shared}
+    c3 = {**tracks(C3_UPPER, c3_bottom + (len(C3_LOWER) + len(C3_SHARED)) * pitch), **shared}
+    ntap_top = c3_bottom + clear + (len(C3_LOWER) + len(C3_SHARED) + len(C3_UPPER)) * pitch
     well_top = ntap_top + ring + dbu(WELL_OVERLAP)
     ptap_s3 = well_top + dbu(WELL_SPACE)
     row_n3 = ptap_s3 + ring + clear + depth
@@ -306,10 +316,12 @@ def draw(top, caps, caps_width, caps_height):
     top.insert(db.CellInstArray(caps.cell_index(), db.Trans(caps_x, caps_y)))
     x0 = ntap_bottom + ring + gap
 
-    # ROW N1: INPUT PAIR, HOLD SWITCH, M2/M3 AND THEIR CASCODE
+    # ROW N1: INPUT DEVICE AND REPLICAS, HOLD SWITCH, M2/M3 AND THEIR CASCODE
+    # M1, M1r and M3r lie side by side in the same orientation.
     n1 = Row(top, x0, row_n1, "below", ptap_s1)
     m1 = n1.place("n", M1, lvt=True)
     m1r = n1.place("n", M1R, lvt=True)
+    m3r = n1.place("n", M3R, lvt=True)
     hold = n1.place("n", MHOLD)
     n1.divider()
     sink, sink_rails, sink_x, sink_copy, sink_gate = pair(n1, "n", M2, M3)
@@ -323,15 +335,16 @@ def draw(top, caps, caps_width, caps_height):
     wiring.drop("g2", sink_gate.center().x, sink_gate.center().y, c1["g2"])
     wiring.strap("IOUT", mc3.columns[1::2], n1.level(mc3, far=True))
     label(top, "met2", "IOUT", mc3.column_x(1), n1.level(mc3, far=True))
-    wiring.drop("vg1", gate_x(mc3), mc3.gate.center().y, c1["vg1"])
-    for device, source, drain in ((m1, "IIN", "b"), (m1r, "VHOLD", "vg1")):
+    wiring.drop("vg3", gate_x(mc3), mc3.gate.center().y, c1["vg3"])
+    for device, source, drain, gate in ((m1, "IIN", "b", "vg1"), (m1r, "VHOLD", "vg1", "vg1"),
+                                        (m3r, "VHOLD", "vg3", "vg3")):
         far, near, middle = n1.level(device, far=True), n1.level(device), device.diff.center().x
         wiring.strap(source, device.columns[::2], far)
         wiring.drop(source, nearest(device.columns[::2], middle), far, x_land if source == "IIN" else vhold_y,
                     on="met2")
         wiring.strap(drain, device.columns[1::2], near)
         wiring.drop(drain, nearest(device.columns[1::2], middle, gate_x(device)), near, c1[drain], on="met2")
-        wiring.drop("vg1", gate_x(device), device.gate.center().y, c1["vg1"])
+        wiring.drop(gate, gate_x(device), device.gate.center().y, c1[gate])
     wiring.drop("VHOLD", hold.column_x(0), hold.columns[0].center().y, vhold_y)
     wiring.drop("IIN", hold.column_x(1), hold.columns[1].center().y, x_land)
     wiring.drop("ready_b", gate_x(hold), hold.gate.center().y, c1["ready_b"])
@@ -351,7 +364,7 @@ def draw(top, caps, caps_width, caps_height):
         wiring.drop("NB", gate_x(device), device.gate.center().y, c1["NB"])
 
     # ROW N3: BUFFER, RC, GAIN, LEVEL SHIFT AND THE SMALL NMOS
-    # Rc, MB, MP2 and MCP sit at the left, by the spines, because every femtofarad on c costs
+    # Rc and MB sit at the left, across channel C3 from MP2, because every femtofarad on c costs
     # margin through Rc.
     n3 = Row(top, x0, row_n3, "below", ptap_s2)
     vdda_y = ntap_top + ring // 2
@@ -397,6 +410,7 @@ def draw(top, caps, caps_width, caps_height):
                                            (MG2OFF, False, "VSSA", "g2", "ready_b"),
                                            (MRDYN, False, "VSSA", "ready_b", "vg1"),
                                            (MVG1OFF, False, "VSSA", "vg1", "PD"),
+                                           (MVG3OFF, False, "VSSA", "vg3", "PD"),
                                            (MHN1, False, "bhold", "b", "PD"),
                                            (MHD, True, "hmid", "bhold", "bhold"),
                                            (MHN, True, "VSSA", "hmid", "hmid")):
@@ -408,32 +422,23 @@ def draw(top, caps, caps_width, caps_height):
                 wiring.drop(net, column.center().x, column.center().y, c3[net])
         wiring.drop(gate, gate_x(device), device.gate.center().y, c3[gate])
 
-    # ROW PL: TRIM SOURCE INTO C, PMOS SOURCES OF M1 AND M1R
-    pl = Row(top, x0, row_pl, "below", ntap_s4)
-    trim, *sources = [pl.place("p", spec, lvt=True) for spec in (MCP, MISRC, MRSRC)]
-    for device in (trim, *sources):
-        pl.to_rail(device.columns[::2])
-        wiring.drop("PB", gate_x(device), device.gate.center().y, c4["PB"])
-    wiring.strap("c", trim.columns[1::2], pl.level(trim))
-    wiring.drop("c", nearest(trim.columns[1::2], trim.diff.center().x, gate_x(trim)), pl.level(trim),
-                c4["c"], on="met2")
-
-    # ROW PH: MP1/MP2, THE SMALL PMOS AND THE CASCODES
+    # ROWS PH AND PL: MP1/MP2, THE SMALL PMOS, THE SOURCES OF M1, M1R AND M3R UNDER THEIR CASCODES
     # Each cascode is centred over a drain column of its source, so that one straight jumper joins them.
-    def over(source, spec):
+    def span(spec):
         _, length, fingers = size(spec)
-        return snap(source.column_x(1) - (fingers * length + (fingers + 1) * SD) // 2)
+        return fingers * length + (fingers + 1) * SD
 
     ph = Row(top, x0, row_ph, "above", ntap_s4)
+    pl = Row(top, x0, row_pl, "below", ntap_s4)
     mirror, mirror_rails, mirror_diode, mirror_out, mirror_gate = pair(ph, "p", MP1, MP2)
     smalls = [(ph.place("p", MP1OFF), "VDDA", "p1", "PD_B"), (ph.place("p", MHP1), "bhold", "b", "PD_B")]
-    assert ph.x <= over(sources[0], MISCAS), "row PH runs past the input cascode"
-    input_cascode = ph.place("p", MISCAS, lvt=True, at=over(sources[0], MISCAS))
-    assert ph.x <= over(sources[1], MRCAS), "row PH runs past the replica's cascode"
-    replica_cascode = ph.place("p", MRCAS, lvt=True, at=over(sources[1], MRCAS))
-    smalls.append((ph.place("p", MRDYP), "VDDA", "ready_b", "vg1"))
-    for source, cascode, net, drain in ((sources[0], input_cascode, "isrc", "b"),
-                                        (sources[1], replica_cascode, "rsrc", "vg1")):
+    for spec, cascode_spec, net, drain in ((MISRC, MISCAS, "isrc", "b"), (MRSRC, MRCAS, "rsrc", "vg1"),
+                                           (MR3SRC, MR3CAS, "r3src", "vg3")):
+        drain_column = size(spec)[1] + SD + SD // 2
+        source = pl.place("p", spec, lvt=True, at=max(pl.x, ph.x + span(cascode_spec) // 2 - drain_column))
+        cascode = ph.place("p", cascode_spec, lvt=True, at=snap(source.column_x(1) - span(cascode_spec) // 2))
+        pl.to_rail(source.columns[::2])
+        wiring.drop("PB", gate_x(source), source.gate.center().y, c4["PB"])
         low, high = ph.level(cascode, far=True), ph.level(cascode)
         wiring.strap(net, cascode.columns[::2], low)
         wiring.strap(net, source.columns[1::2], pl.level(source))
@@ -444,6 +449,7 @@ def draw(top, caps, caps_width, caps_height):
         wiring.drop(drain, nearest(cascode.columns[1::2], cascode.diff.center().x, gate_x(cascode)), high,
                     c3_lower[drain], on="met2")
         wiring.drop("PC", gate_x(cascode), cascode.gate.center().y, c3_lower["PC"])
+    smalls.append((ph.place("p", MRDYP), "VDDA", "ready_b", "vg1"))
     ph.to_rail(mirror_rails)
     for column in mirror_diode:
         rect(top, "met1", column.left, column.top, column.right, mirror_gate.top)
@@ -505,7 +511,7 @@ def draw(top, caps, caps_width, caps_height):
     wiring.note("met3", pad, "NC")
     label(top, "met3", "NC", pad.center().x, pad.center().y)
 
-    wiring.finish(set(C1_TRACKS + C3_UPPER + C3_LOWER + C4_TRACKS + PORTS_ON_TRACKS))
+    wiring.finish(set(C1_TRACKS + C3_UPPER + C3_SHARED + C3_LOWER + C4_TRACKS + PORTS_ON_TRACKS))
 
 
 def render(layout, path):
