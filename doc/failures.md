@@ -133,3 +133,11 @@ With Rc and MCP at the far ends of their rows, node c carried 75 fF of wiring an
 ## Ocb2 layout: PMOS sources in narrow fingers
 
 The first drawing split MISRC and MRSRC into 1.6 um fingers, eight and five, so that M1's and the replica's sources shared one finger. The extracted chain then read Rin = 76 ohm at ff_hot_lv against 101 ohm on the schematic, because the narrow-width shift made MISRC carry 2.42 uA instead of 2.01 uA (scratch run of the single device against its fingers), and M1's bias and the loop gain rose with it. Sources mirrored from PB now keep fingers at least as wide as the 8 um bias unit, so MISRC and MRSRC are single fingers as in the schematic. The extracted chain reads 105.1 ohm and the block's loop 43.4 degrees at ff_cold_hv.
+
+## Ocb2 layout: X capacitors written the other way round
+
+The redesigned schematic wrote the X capacitors with the top plate on X (`xcx0 IIN VSSA`), while the drawing has their bottom plate on X's met3 sheet and their top plate on VSSA. The first LVS of the new drawing found IIN short of a top plate and with a bottom plate too many in the layout, and VSSA the other way round. The schematic now writes every X unit as `VSSA IIN`, as the first drawing's schematic did.
+
+## Ocb2 layout: c left unlabelled
+
+With c on one C3 track shared by rows N3 and PH, the script did not label that track, because only the per-row track groups were in the labelled list. The extracted netlist then had no net c, and the block's loop bench stopped on `v(xocb2.c)`. The shared tracks are labelled as well.
