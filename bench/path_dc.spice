@@ -18,6 +18,14 @@ let offset = isum[0]*1e9
 echo "gain = $&gain"
 echo "offset_na = $&offset"
 
+* MID-SCALE
+* 5 uA reads 128 codes when SUM carries 1.25 uA, one code per 9.766 nA at SUM.
+* More current at SUM reads high.
+let isum_5u_ua = isum[50]*1e6
+let isum_5u_codes = (isum[50] - 1.25u)/9.765625n
+echo "isum_5u_ua = $&isum_5u_ua"
+echo "isum_5u_codes = $&isum_5u_codes"
+
 * OUTPUT AT THE LOW END OF THE DUMP WINDOW
 * The top of the window is VCM itself, the sweep above.
 op
