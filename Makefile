@@ -56,6 +56,19 @@ check: build test
 		signoff run $$config || exit 1; \
 	done
 
+# MISMATCH RUN
+# 30 samples of one conversion at 5 uA at the typical corner, on a seed other than
+# CI's. The log and the per-sample values are the record, kept even when the row fails.
+MISMATCH_OUT ?= build/signoff/coqslope-mismatch
+
+.PHONY: mismatch
+
+mismatch: build
+	signoff sim runs/mismatch.toml conv --corner tt --at iin=5u --samples 30 --seed 7 -j 3 \
+		--out $(MISMATCH_OUT) | tee runs/mismatch.log; status=$$?; \
+		cp $(MISMATCH_OUT)/spec/values.csv runs/mismatch.values.csv || status=1; \
+		exit $$status
+
 # LONG RUNS
 # Runs too long for CI, at every corner; each log under runs/ is the record.
 LONG_RUNS := wake3 overrange clock_stopped

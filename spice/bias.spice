@@ -1,14 +1,41 @@
 .subckt bias IREF VCM DUMP NB NC PB PC PD PD_B VDDA VSSA
 
 * REFERENCE DIODE
-xmref0 IREF IREF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ eight units against the rundown's one
-xmref1 IREF IREF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit
-xmref2 IREF IREF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit
-xmref3 IREF IREF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit
-xmref4 IREF IREF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit
-xmref5 IREF IREF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit
-xmref6 IREF IREF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit
-xmref7 IREF IREF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit
+* Each eighth of the diode is two strings of two stacked devices, the same as the rundown
+* sink, for four times the matched area of a unit. Stacked devices are 3 % wider so that a
+* single unit on NB still carries 1.25 uA (within 1.5 % over the corners).
+xmreft0 IREF IREF refmid VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ sixteen strings against the rundown's two
+xmreft1 IREF IREF refmid VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ as above
+xmreft2 IREF IREF refmid VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ as above
+xmreft3 IREF IREF refmid VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ as above
+xmreft4 IREF IREF refmid VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ as above
+xmreft5 IREF IREF refmid VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ as above
+xmreft6 IREF IREF refmid VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ as above
+xmreft7 IREF IREF refmid VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ as above
+xmreft8 IREF IREF refmid VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ as above
+xmreft9 IREF IREF refmid VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ as above
+xmreft10 IREF IREF refmid VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ as above
+xmreft11 IREF IREF refmid VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ as above
+xmreft12 IREF IREF refmid VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ as above
+xmreft13 IREF IREF refmid VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ as above
+xmreft14 IREF IREF refmid VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ as above
+xmreft15 IREF IREF refmid VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ as above
+xmrefb0 refmid IREF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ as above
+xmrefb1 refmid IREF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ as above
+xmrefb2 refmid IREF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ as above
+xmrefb3 refmid IREF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ as above
+xmrefb4 refmid IREF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ as above
+xmrefb5 refmid IREF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ as above
+xmrefb6 refmid IREF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ as above
+xmrefb7 refmid IREF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ as above
+xmrefb8 refmid IREF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ as above
+xmrefb9 refmid IREF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ as above
+xmrefb10 refmid IREF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ as above
+xmrefb11 refmid IREF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ as above
+xmrefb12 refmid IREF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ as above
+xmrefb13 refmid IREF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ as above
+xmrefb14 refmid IREF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ as above
+xmrefb15 refmid IREF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ as above
 xmpass IREF PD_B NB VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parts the bus from the diode in power-down
 xmnboff NB PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ bus low in power-down
 
@@ -24,10 +51,23 @@ xmncbottom ncmid ncmid VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as
 xmncoff NC PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ bus low in power-down
 
 * PMOS MIRROR GATE
-xmpbsink pbsink NB VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit
-xmpbsinkcas PB NC pbsink VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit cascode, holds the sink at Vds = Vgs
-xmpbcas PB PC pbmid VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit cascode
-xmpbdiode pbmid PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit, same drain voltage as every output
+* Four units in parallel halve the PB leg's mismatch against the front end's source.
+xmpbsink0 pbsink NB VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ four units, 5 uA
+xmpbsink1 pbsink NB VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as above
+xmpbsink2 pbsink NB VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as above
+xmpbsink3 pbsink NB VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as above
+xmpbsinkcas0 PB NC pbsink VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit cascodes, hold the sinks at Vds = Vgs
+xmpbsinkcas1 PB NC pbsink VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as above
+xmpbsinkcas2 PB NC pbsink VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as above
+xmpbsinkcas3 PB NC pbsink VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as above
+xmpbcas0 PB PC pbmid VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit cascodes
+xmpbcas1 PB PC pbmid VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as above
+xmpbcas2 PB PC pbmid VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as above
+xmpbcas3 PB PC pbmid VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as above
+xmpbdiode0 pbmid PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ units, not one wide device, whose narrow-width offset differs
+xmpbdiode1 pbmid PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as above
+xmpbdiode2 pbmid PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as above
+xmpbdiode3 pbmid PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as above
 xmpboff PB PD_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ bus high in power-down
 
 * VCM DIVIDER

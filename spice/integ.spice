@@ -2,10 +2,10 @@
 
 * INPUT PAIR
 xmtail tail NB VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ about 12 uA, short L keeps the NB bus load small
-xminm mirror SUM tail VSSA sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ standard Vt matches better than lvt, 0.75 mV pair sigma
-xminp first VCM tail VSSA sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ matches xminm
-xmloadd mirror mirror VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt for headroom at ss_cold, low gm keeps its mismatch small
-xmloado first mirror VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matches xmloadd
+xminm mirror SUM tail VSSA sky130_fd_pr__nfet_01v8 w=12 l=4.8 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ standard Vt matches better than lvt, larger only as far as the phase margin at ff_hot allows
+xminp first VCM tail VSSA sky130_fd_pr__nfet_01v8 w=12 l=4.8 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ matches xminm
+xmloadd mirror mirror VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ lvt for headroom at ss_cold, low gm keeps its mismatch small
+xmloado first mirror VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ matches xmloadd
 
 * OUTPUT STAGE
 xmdrive OUT first VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 40 uA at the load's current density

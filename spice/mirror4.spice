@@ -1,22 +1,22 @@
 .subckt mirror4 IIN SUM DUMP SIGS SIGS_B PD PD_B NB NC PB PC VDDA VSSA
 
 * INPUT LEG, FOUR UNITS
-xmin0 ina0 IIN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6  $ 300 um^2 unit
-xmin1 ina1 IIN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6  $ unit
-xmin2 ina2 IIN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6  $ unit
-xmin3 ina3 IIN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6  $ unit
+xmin0 ina0 IIN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=64 l=20 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ 1280 um^2 unit, longest lvt L for the least gm/Id, W/L of 3.2 for INL at ff_hot_lv
+xmin1 ina1 IIN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=64 l=20 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ unit
+xmin2 ina2 IIN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=64 l=20 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ unit
+xmin3 ina3 IIN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=64 l=20 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ unit
 xmic0 IIN pcas ina0 VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ weak inversion, small Vdsat
 xmic1 IIN pcas ina1 VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ one per unit, same density as the output
 xmic2 IIN pcas ina2 VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ one per unit
 xmic3 IIN pcas ina3 VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ one per unit
 
 * OUTPUT LEG
-xmout outa IIN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.6 ps=100.6  $ unit
+xmout outa IIN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=64 l=20 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ unit
 xmoc steer pcas outa VDDA sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ unit cascode, needs 0.07 V at ss_cold
 
 * WIDE-SWING CASCODE GATE
 * SUM leaves only 0.49 V at 1.62 V, so the bias's PC is not used here.
-xmpcd pcas pcas VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sets the mirror Vsd to 0.21 to 0.35 V
+xmpcd pcas pcas VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sets the mirror Vsd to 0.25 to 0.45 V
 xmpcsink pcas NB VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit
 
 * BIAS CANCEL SINK
@@ -51,7 +51,7 @@ xmpcoff pcas PD_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd
 xmncoff ncas PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as above
 
 * WIRE LOADS
-cwiin IIN VSSA 100f  $ five 300 um^2 gates
+cwiin IIN VSSA 100f  $ five 1280 um^2 gates
 cwsteer steer VSSA 15f  $ steered node, kept short
 cwpcas pcas VSSA 20f  $ five cascode gates
 .ends mirror4

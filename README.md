@@ -52,6 +52,8 @@ Every figure comes from the schematic (kit devices with junction areas and estim
 | Power-down VDDA current | 200 nA | | | 112 nA | pd |
 | Logic bench failures | 0 | 0 | | | logic |
 
+The bias, mirror4, integ and strongarm blocks were resized for mismatch after that run, and the table has not been remade by a whole run since. The runs made on the resized schematic, one bench at a time with `signoff sim`, gave conversions within 0 codes at tt and ss_cold and 1 code at ff_hot, 10 mismatch samples worst 2 codes, path INL at most 0.089 % FS over five corners and both hold levels, op-amp margin at least 63.5 deg over five corners, 208 to 220 uA at tt, 112 nA in power-down at ff_hot, and the 2.5 uA wake-up within 0 codes at ss_cold. The notes Mismatch at mid-scale give the mismatch budget.
+
 The hold pin's range is covered by rows of the project's own: at VHOLD of 0.30 and 0.45 V the worst input resistance is 76.7 ohm (ff_hot), the worst path INL 0.073 % FS (ff_hot, 0.30 V) and the worst loop margin 53.7 deg (tt, 0.30 V).
 
 Most of the power-down current (about 0.1 uA at ff_hot) holds the front end's node B just below its working level, so that the first conversion after release is right. The 2.5 uA wake-up row is the project's own, because a hold level above the working level shows first at low current.
@@ -66,7 +68,7 @@ The converter model, the Icarus reset test, the OpenROAD flow of the logic, the 
 
 One conversion frame took 89 s of CPU at ss_cold on one thread (`time signoff sim signoff/coqslope.toml conv --corner ss_cold --at iin=5u --samples 0`). A whole `.ci/run` from a fresh clone, with an empty HOME, took 8 minutes on 8 cores (54 CPU-minutes).
 
-Runs too long for CI are make targets, each at every corner, and their logs under `runs/` are the record: `make wake3` (a third frame after power-down), `make overrange` (a 10.5 uA frame followed by a 5 uA frame) and `make clock_stopped` (power-down with CLK stopped). On this commit the first frame after power-down matched the third at every corner, the 5 uA frame after an over-range frame was within 1 code of ideal, and the first frame after a power-down through a stopped clock matched the next (schematic).
+Runs too long for CI are make targets, each at every corner, and their logs under `runs/` are the record: `make wake3` (a third frame after power-down), `make overrange` (a 10.5 uA frame followed by a 5 uA frame) and `make clock_stopped` (power-down with CLK stopped). `make mismatch` runs 30 mismatch samples of a 5 uA conversion at tt on seed 7 and holds the sigma of the code to 1.2 codes; `runs/mismatch.log` and `runs/mismatch.values.csv` are its record. On the commit before the mismatch resize the first frame after power-down matched the third at every corner, the 5 uA frame after an over-range frame was within 1 code of ideal, and the first frame after a power-down through a stopped clock matched the next (schematic).
 
 ## Tools
 

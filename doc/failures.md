@@ -96,3 +96,27 @@ The loop cannot be broken in series at Cf, which lies inside integ, and an integ
 ## Front end: wake-up overshoot at high supply
 
 The first hold of B in power-down was a replica fed from the PD line, whose current follows VDDD. At 1.98 V it held B up to 100 mV above its working level, and at wake-up the M2/M3 gates overshot, pulled X down, and Cc recovered at 2 uA. A 2.5 uA conversion 5 us after release read 17 codes high at ff_hot, while the 9 uA row passed, because B's working level is lowest at low current. The replica now runs from VDDA through a long stack and holds B below its working level at every corner, and the wake bench runs at 2.5 uA as well.
+
+## Comparator threshold bench: time step
+
+The first threshold bench ran with a 2 ns time step and read -0.94 mV at tt, where 0.5, 0.2, 0.1 and 0.05 ns read -0.50, -0.35, -0.35 and -0.35 mV. The latch's regeneration is sensitive to the step. The bench runs at 0.2 ns. Averaging OUT over the clock period before the trip also took in part of the kick, so the trip level is now read on the ramp that OUT follows between the quiet levels before the comparator runs.
+
+## Bias: PB leg as one wide device
+
+A PB leg of four units' current drawn as one 32/8 diode and one 32/1 cascode moved PB by 1 mV against the 8/8 unit and cut the front end's 2 uA source by 0.8 %, about 0.4 code of offset at tt and 0.9 code at ss_cold. The narrow-width offset of a device depends on its width. The leg is four separate units.
+
+## Rundown: stacked sink against a single-device reference
+
+A rundown sink of two strings of two stacked units ran 3.5 % below 1.25 uA against the single-device reference, about 4.7 codes at 5 uA. Stacking lowers the current of the top device through its raised source. The reference diode is built from the same stacked strings, so the ratio holds within 0.1 code at five corners, and the stacked devices are 4.13 um wide so that single units on NB stay within 1.5 % of 1.25 uA.
+
+## Mirror4: longer units near triode
+
+Units of 30/20 with the old cascode bias left path INL at 0.13 % FS at ss_cold and at ff_hot_lv, because their larger Vdsat left too little Vsd. Standard-Vt units were tried for their better matching, and their Vsg of 1.23 V at ss_cold took the M3 cascode out of saturation. Units of 40/20 with a 1/4 cascode bias diode met the corners at VHOLD 0.35 V but reached 0.114 % FS at ff_hot_lv with VHOLD at 0.30 V, where the front end alone already gives 0.083 %. The units are 64/20 lvt, the longest lvt length the models hold at a W/L of 3.2, with the 1/4 diode, at 0.089 % FS worst (path_dc, five corners and both hold levels, schematic).
+
+## Op-amp: larger pair and load
+
+A pair of 20/8 with loads of 16/8 cut the offset to 0.56 mV sigma, but the phase margin fell to 52 degrees at ff_hot, and 54 degrees with 12/6 loads. The pair is 12/4.8 and the loads 10/5, at 63 degrees.
+
+## Comparator: kick residue at ff_hot
+
+With the latch's inputs on OUT and VCM, each evaluation kicked OUT by 37 to 74 mV and VCM by 4 to 10 mV. VCM recovers through its divider in about 0.6 us, so the residue at the next edge moved the threshold to -2.35 mV at ff_hot (threshold bench, schematic), beyond half a count. A resistor-loaded input pair now sits in front of the latch, and the kick on OUT is 1.2 to 1.9 mV at the five corners.
