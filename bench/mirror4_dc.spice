@@ -19,12 +19,12 @@ xbias IREF VCM DUMP NB NC PB PC PD PD_B VDDA 0 bias
 xmirror4 IIN SUM DUMP SIGS SIGS_B PD PD_B NB NC PB PC VDDA 0 mirror4
 
 * INPUT AND OUTPUT
-* The front end's 2 uA bias plus 0 to 10 uA of signal, drawn out of IIN.
-iin IIN 0 2u
+* The front end's 3 uA bias plus 0 to 10 uA of signal, drawn out of IIN.
+iin IIN 0 3u
 vsum SUM 0 {0.7*vdd}
 
 .control
-dc iin 2u 12u 0.1u
+dc iin 3u 13u 0.1u
 let isum = i(vsum)
 wrdata mirror4_dc.txt isum
 let gain = (isum[100] - isum[0])/10u

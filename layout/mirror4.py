@@ -9,12 +9,13 @@ from devices import BAR, GATE_GAP, SD, dbu, guard_ring, label, mosfet, rect, sna
 ROOT = Path(__file__).resolve().parents[1]
 
 # DEVICE SIZES (W um, L um, fingers)
-UNIT = (50, 6, 2)               # xmin0-3 and xmout
+UNIT = (64, 20, 4)              # xmin0-3 and xmout, 16 um fingers within a tap's reach
 CASCODE = (40, 2, 4)            # xmic0-3 and xmoc
-CANCEL = (4.28, 16, 1)          # xmcana0-4 and xmcanb0-4
+CANCEL = (4.30, 16, 1)          # xmcana*, xmcanb* and xmcand*
 CANCEL_SERIES = 5               # devices in each cancel string
+CANCEL_STRINGS = 3
 CANCEL_CASCODE = (4, 1, 1)      # xmcanc
-CASCODE_DIODE = (1, 3, 1)       # xmpcd
+CASCODE_DIODE = (1, 4, 1)       # xmpcd
 CASCODE_SINK = (4, 16, 1)       # xmpcsink
 NCAS_SOURCE = (8, 8, 1)         # xmncsrc
 NCAS_CASCODE = (8, 1, 1)        # xmnccas
@@ -27,7 +28,7 @@ RING = 0.5                      # every tap strip
 CLEAR = 0.5                     # tap or wire to a gate bar
 ROW_GAP = 1.0
 COLUMN_GAP = 2.0                # between 4:1 units
-STRING_GAP = 0.8                # between cancel strings
+STRING_GAP = 0.8                # between cancel strings, end to end
 WELL_SPACE = 0.4                # n-well edge to substrate taps
 WELL_OVERLAP = 0.3              # n-well edge to its own taps
 WIRE = 0.4                      # straps and risers
@@ -72,13 +73,8 @@ def draw(top):
 
     # VERTICAL PLAN
     cancel_w, cancel_l, _ = size(CANCEL)
-    y = ring + clear + gate_depth
-    string_y = []
-    for step in (0, dbu(STRING_GAP), 2 * GATE_GAP + BAR, dbu(STRING_GAP)):
-        y += step
-        string_y.append(y)
-        y += cancel_w
-    lu_tap = y + gate_depth + clear
+    string_y = ring + clear
+    lu_tap = string_y + cancel_w + gate_depth + clear
     row_n = lu_tap + ring + clear + gate_depth
     separator = row_n + row_n_height + gap + gap
     well_bottom = separator + ring + dbu(WELL_SPACE)
@@ -133,16 +129,24 @@ def draw(top):
     pad_x = ncsrc.diff.right + 2 * gap
 
     # CANCEL STRINGS
-    strings_x = ring + gap
-    dummy_low = mosfet(top, "n", strings_x, string_y[0], CANCEL_SERIES * cancel_w, cancel_l, CANCEL_SERIES, lvt=True)
-    string_b = mosfet(top, "n", strings_x, string_y[1], cancel_w, cancel_l, CANCEL_SERIES, "above", lvt=True, stack=True)
-    string_a = mosfet(top, "n", strings_x, string_y[2], cancel_w, cancel_l, CANCEL_SERIES, lvt=True, stack=True)
-    dummy_high = mosfet(top, "n", strings_x, string_y[3], CANCEL_SERIES * cancel_w, cancel_l, CANCEL_SERIES, "above", lvt=True)
+    # One row of strings end to end, centred under the steering column, with a dummy string at each end.
+    string_span = CANCEL_SERIES * cancel_l + (CANCEL_SERIES + 1) * SD
+    string_pitch = string_span + dbu(STRING_GAP)
+    count = CANCEL_STRINGS + 2
+    strings_x = max(ring + gap, snap(steer_x - (count * string_pitch - dbu(STRING_GAP)) // 2))
+    strings = []
+    for index in range(count):
+        x = strings_x + index * string_pitch
+        if index in (0, count - 1):
+            strings.append(mosfet(top, "n", x, string_y, CANCEL_SERIES * cancel_w, cancel_l, CANCEL_SERIES, "above", lvt=True))
+        else:
+            strings.append(mosfet(top, "n", x, string_y, cancel_w, cancel_l, CANCEL_SERIES, "above", lvt=True, stack=True))
+    dummy_strings, active = strings[::count - 1], strings[1:-1]
 
     # WELL AND TAPS
     # The block is as wide as its widest row.
     pmos_right = max(x0 + len(COLUMNS) * pitch, pad_x + strap + gap)
-    nmos_right = max(device.diff.right for device in (string_a, dummy_low, pcsink, canc, ncd, ncoff)) + gap
+    nmos_right = max(device.diff.right for device in (strings[-1], pcsink, canc, ncd, ncoff)) + gap
     width = max(pmos_right + ring + dbu(WELL_OVERLAP) + dbu(WELL_SPACE), nmos_right) + ring
     ntap_right = width - ntap_left
     guard_ring(top, "p", db.Box(0, 0, width, height), ring)
@@ -165,8 +169,10 @@ def draw(top):
     for index, rail in ((0, ntap_left + ring // 2), (-1, ntap_right - ring // 2)):
         tie(top, units[index], rail)
         tie(top, cascodes[index], rail)
-    tie(top, dummy_low, ring // 2)
-    tie(top, dummy_high, ring // 2)
+    for string in dummy_strings:
+        tie(top, string, string.column_x(0))
+        for column in string.columns:
+            rect(top, "met1", column.left, 0, column.right, column.bottom)
 
     # UNIT AND CASCODE WIRING
     unit_mid = row_u + unit_w // unit_f // 2
@@ -203,12 +209,14 @@ def draw(top):
             wire(top, "met2", iin_x, casc_mid, iin_x, iin_y, strap)
             via(top, iin_x, iin_y)
 
-    # STRING ENDS
-    for string in (string_a, string_b):
+    # STRING ENDS AND GATES
+    string_mid = active[0].columns[-1].center().y
+    for string in active:
         ground = string.columns[0]
-        rect(top, "met1", ring // 2, ground.bottom, ground.right, ground.top)
-        via(top, string.column_x(-1), string.columns[-1].center().y)
-    label(top, "met1", "NB", string_a.gate.center().x, string_a.gate.center().y)
+        rect(top, "met1", ground.left, 0, ground.right, ground.top)
+        via(top, string.column_x(-1), string_mid)
+    nb_strap = rect(top, "met1", active[0].gate.left, active[0].gate.bottom, active[-1].gate.right, active[0].gate.top)
+    label(top, "met1", "NB", nb_strap.center().x, nb_strap.center().y)
 
     # SUBSTRATE AND WELL RAILS
     for device in (goff, pcoff, pcd):
@@ -253,10 +261,10 @@ def draw(top):
     via(top, sink_drain.x, sink_drain.y)
 
     # NB TO THE CASCODE-GATE SINK
-    nb_x = min(pcsink.gate.center().x, string_a.gate.right - 2 * strap)
-    rect(top, "met1", nb_x - strap // 2, pcsink.gate.bottom, pcsink.gate.right, pcsink.gate.top)
-    wire(top, "met2", nb_x, string_a.gate.center().y, nb_x, pcsink.gate.center().y, strap)
-    via(top, nb_x, string_a.gate.center().y)
+    nb_x = pcsink.gate.center().x
+    assert nb_strap.left + strap < nb_x < nb_strap.right - strap, "the cascode-gate sink lies beyond the strings' gates"
+    wire(top, "met2", nb_x, nb_strap.center().y, nb_x, pcsink.gate.center().y, strap)
+    via(top, nb_x, nb_strap.center().y)
     via(top, nb_x, pcsink.gate.center().y)
 
     # STEERING
@@ -272,14 +280,12 @@ def draw(top):
         label(top, "met1", name, gate.center().x, gate.center().y)
 
     # CANA
-    lu_y = lu_tap + ring // 2
     source = canc.columns[0].center()
-    end_x = string_a.column_x(-1)
+    ends = [string.column_x(-1) for string in active] + [source.x]
     via(top, source.x, source.y)
-    wire(top, "met2", source.x, source.y, source.x, lu_y, strap)
-    wire(top, "met2", source.x, lu_y, end_x, lu_y, strap)
-    wire(top, "met2", end_x, lu_y, end_x, string_b.columns[-1].center().y, strap)
-    label(top, "met2", "cana", (source.x + end_x) // 2, lu_y)
+    wire(top, "met2", source.x, source.y, source.x, string_mid, strap)
+    wire(top, "met2", min(ends), string_mid, max(ends), string_mid, strap)
+    label(top, "met2", "cana", source.x, string_mid)
 
     # NCAS
     bridge = row_n + max(ncd_w, pull_w) + clear
@@ -317,7 +323,9 @@ def render(layout, path):
     view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(path), 640, 480)
+    box = layout.top_cell().bbox()
+    width = 1200
+    view.save_image(str(path), width, max(240, round(width * box.height() / box.width()) + 40))
 
 
 def main():

@@ -74,30 +74,19 @@ mirror4 is drawn by one klayout.db script, `layout/mirror4.py`, on the device he
 
 ![mirror4 layout](doc/layout_mirror4.png)
 
-The five 4:1 units lie in one row as A A B A A, the output unit in the middle, with a shorted dummy at each end, and their cascodes lie in a row of their own below in the same order. The two cancel strings lie side by side between two dummy strings, and their gates are contacted between them. The small bias, power-down and steering devices fill a row under the cascodes and a row above the strings. The PMOS sit in one n-well whose taps run round it, between the columns and between the rows, and a substrate guard ring surrounds the block. Every port is labelled on met1, as are the inner nets steer (met2), pcas, ncas, cana (met2), ncsrc, ina0 to ina3 and outa. The sizes and finger counts of the units and cascodes are constants at the top of the script, and units and cascodes of one to five fingers were drawn clean in trial runs.
+The five 4:1 units (64/20 each) lie in one row as A A B A A, the output unit in the middle, with a shorted dummy at each end, and their cascodes lie in a row of their own below in the same order. The three cancel strings of five stacked devices lie side by side between two dummy strings, and their gates are contacted between them. The small bias, power-down and steering devices fill a row under the cascodes and a row above the strings. The PMOS sit in one n-well whose taps run round it, between the columns and between the rows, and a substrate guard ring surrounds the block. Every port is labelled on met1, as are the inner nets steer (met2), pcas, ncas, cana (met2), ncsrc, ina0 to ina3 and outa. The sizes and finger counts of the units and cascodes are constants at the top of the script.
 
-`signoff/mirror4.toml` signs the block off alone: DRC in KLayout's deck and in Magic's full rules, LVS, extraction, and one row of the project's own on the extracted netlist. Its bench, `bench/mirror4_dc`, biases mirror4 with the bias block, draws an ideal 2 to 12 uA out of IIN (the front end's 2 uA bias plus 0 to 10 uA) and holds SUM at VCM. It prints `gain` (change of SUM current over the 10 uA span), `offset_na` (SUM current at 2 uA drawn) and, after the endpoint fit of `coqslope/measure.py`, `inl_pct_fs`. The limit of 0.05 % FS is the project's own, half of the specification's path INL. The figures below are from `signoff run signoff/mirror4.toml -j 2`, which ended SIGNOFF PASS in 19 s.
+`signoff/mirror4.toml` signs the block off alone: DRC in KLayout's deck and in Magic's full rules, LVS, extraction, and two rows of the project's own on the extracted netlist. Its bench, `bench/mirror4_dc`, biases mirror4 with the bias block, draws an ideal 3 to 13 uA out of IIN (the front end's 3 uA bias plus 0 to 10 uA) and holds SUM at VCM. It prints `gain` (change of SUM current over the 10 uA span), `offset_na` (SUM current at 3 uA drawn, where the cancel sink takes I/4) and, after the endpoint fit of `coqslope/measure.py`, `inl_pct_fs`. The INL limit of 0.05 % FS is the project's own, half of the specification's path INL, and the offset limit of 20 nA is half a code. The figures below are from `signoff run signoff/mirror4.toml`, which ended SIGNOFF PASS in 45 s.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Area (mirror4.area_um2) | 9736 um^2 | | |
+| Area (mirror4.area_um2) | 35,679 um^2 | | |
 | DRC, KLayout and Magic | no violation | | |
-| LVS | 31 devices and 13 ports match | | |
-| Extracted wiring (mirror4.wiring_fF) | 900 fF | | |
-| INL, limit 0.05 % FS (extracted) | 0.0027 % | 0.0121 % | 0.0099 % |
-| Gain (extracted) | 0.24997 | 0.24985 | 0.24981 |
-| Offset (extracted) | -4.2 nA | -10.3 nA | 10.6 nA |
-
-The extracted wiring puts 88 fF on IIN, 50 fF on pcas and 8 fF on steer, against the estimates of 100, 20 and 15 fF that the schematic carried. In the chain, the extracted mirror4 moves the path INL by at most 0.0003 % FS and the integrator output by 30 uV. The chain figures below are from `signoff sim signoff/coqslope.toml path_dc --corner tt,ss_cold` and `signoff sim signoff/coqslope.toml conv --corner tt --at iin=5u --samples 0`, with the other blocks as schematics. The schematic column of path_dc is the same command with `--schematic`, and that of conv ran on the schematic of the commit before the layout, which still carried the estimated wire loads.
-
-| Figure | Corner | Schematic mirror4 | Extracted mirror4 |
-|---|---|---|---|
-| Path INL, endpoint fit | tt | 0.0374 % FS | 0.0374 % FS |
-| Path INL, endpoint fit | ss_cold | 0.0395 % FS | 0.0398 % FS |
-| Path gain | tt, ss_cold | 0.24951, 0.24934 | 0.24951, 0.24934 |
-| Conversion at 5 uA, code and error | tt | 128, 0 codes | 128, 0 codes |
-| Integrator output at the end of integration | tt | 0.86200 V | 0.86197 V |
-| Active VDDA current | tt | 194.98 uA | 194.98 uA |
+| LVS | 36 devices and 13 ports match | | |
+| Extracted wiring (mirror4.wiring_fF) | 3650 fF | | |
+| INL, limit 0.05 % FS (extracted) | 0.0068 % | 0.0167 % | 0.0167 % |
+| Gain (extracted) | 0.24994 | 0.24983 | 0.24984 |
+| Offset, limit 20 nA (extracted) | -10.8 nA | -14.9 nA | -2.0 nA |
 
 ### ocb2
 
