@@ -61,11 +61,12 @@ sim: build layout
 # CI
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# Every configuration runs even after one fails, so that one CI run shows them all.
 check: build test layout
-	@for config in $(CONFIGS); do \
+	@status=0; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 # MISMATCH RUN
 # 30 samples of one conversion at 5 uA at the typical corner, on a seed other than
@@ -74,7 +75,7 @@ MISMATCH_OUT ?= build/signoff/coqslope-mismatch
 
 .PHONY: mismatch
 
-mismatch: build
+mismatch: build layout
 	signoff sim runs/mismatch.toml conv --corner tt --at iin=5u --samples 30 --seed 7 -j 3 \
 		--out $(MISMATCH_OUT) | tee runs/mismatch.log; status=$$?; \
 		cp $(MISMATCH_OUT)/spec/values.csv runs/mismatch.values.csv || status=1; \
@@ -90,3 +91,24 @@ long: $(LONG_RUNS)
 
 $(LONG_RUNS): build layout
 	signoff sim runs/long.toml $@ --samples 0 | tee runs/$@.log
+
+# CROSSINGS
+# The shortest bench of each block once at the crossings of the specification's
+# ranges that the locked corners leave out. Every row is judged and printed, and a
+# miss is recorded in the log rather than stopping the run.
+CROSSING_CORNERS := ff_cold_hv,ss_hot_lv,ss_cold_lowrc,ff_hot_highrc,sf_cold_hv,sf_hot_lv,fs_cold_hv,fs_hot_lv
+CROSSING_BENCHES := fe_rin ocb_loop path_dc opamp_loop opamp_offset rundown_ratio comp_threshold pd
+CROSSINGS_OUT ?= build/signoff/coqslope-crossings
+
+.PHONY: crossings
+
+crossings: build layout
+	( status=0; for bench in $(CROSSING_BENCHES); do \
+		signoff sim runs/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 3 \
+			--out $(CROSSINGS_OUT)/$$bench || status=1; \
+		cat $(CROSSINGS_OUT)/$$bench/spec/table.md || status=1; \
+	done; exit $$status ) 2>&1 | tee runs/crossings.log; status=$$?; \
+	echo "row,where,value,unit,netlist" > runs/crossings.values.csv; \
+	for bench in $(CROSSING_BENCHES); do \
+		tail -n +2 $(CROSSINGS_OUT)/$$bench/spec/values.csv >> runs/crossings.values.csv || status=1; \
+	done; exit $$status

@@ -133,10 +133,90 @@ Cases that held: device saturation at Iin 0 and 10 uA over eleven combinations o
 Second front-end change
 -----------------------
 
-The front end was resized for margin at the five corners of the locked limits, with wire loads estimated for a compact drawing and Cc's bottom plate on X. Three changes go beyond resizing and have not been reviewed yet:
+The front end was resized for margin at the five corners of the locked limits, with wire loads estimated for a compact drawing and Cc's bottom plate on X. Three changes go beyond resizing:
 
 - MC3 has its own gate, biased by a replica diode from VHOLD fed by a unit PMOS source, with a pull-down in power-down. On M1's gate, M3's drain signal reached M1 through MC3's gate capacitance and cost the loop 6 to 11 degrees.
 - The fixed 3.75 uA source into node C is gone. With M2/M3 at W/L of 4 and Rc of 22 kohm, G no longer needs trimming, and the source made G vary more over the corners.
 - M1's bias is 3 uA (2.4 PMOS units) and mirror4's cancel sink is 0.75 uA, three strings of five stacked units.
 
 The other values: M2/M3 35/8.6 um, Cc 32 pF, 80 pF of MIM on X, MD at 5 uA and 48 um wide, MP1/MP2 32 um wide, MB 40 um wide. MN1's current, mirrored 1:1 into c, more than doubles, so the chain draws 260 uA at tt and 5 uA against 191 to 200 uA before (conv, schematic). The worst figures over the five corners and the hold pin's range are 55.9 ohm of Rin, 59.8 degrees of loop margin and 0.045 % FS of path INL (schematic, ``signoff sim`` of fe_rin, ocb_loop and path_dc).
+
+
+The change was reviewed by a reviewer who was given only the requirements and the change. The reviewer worked the loop and the headroom through 40 crossings of process, supply, temperature, passives and hold level on the schematic, and read the drawn mirror4 and its bench against the new bias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - mirror4 was drawn with two cancel strings (0.5 uA) while the front end's bias rose to 3 uA, so the chain on the extracted mirror4 carries 0.25 uA of extra current into SUM. A whole CI run of the merged chain then read 25 to 30 codes high at every corner and input (conv rows, extracted mirror4).
+     - serious
+     - mirror4 redrawn to the resized schematic (three strings, 64/20 units). CI runs every configuration before it fails, so mirror4's own LVS is reached even when the chain fails.
+     - mirror4 LVS and row offset_mirror4 (signoff/mirror4.toml); conv rows
+   * - F2
+     - The mismatch row failed on the schematic of the change: the worst of the ten CI samples at 5 uA read 7 codes off, against 6 allowed.
+     - serious
+     - The mismatch resizing below (mirror4 units, bias, rundown, op-amp, comparator input stage).
+     - conv_mismatch; ``make mismatch``
+   * - F3
+     - mirror4's own bench still drew 2 to 12 uA (the old bias) and had no row on the cancel sink, so a wrong string count passed it.
+     - moderate
+     - The bench draws 3 to 13 uA, and a row holds the SUM current at 3 uA drawn within 20 nA (half a code).
+     - rows inl_mirror4 and offset_mirror4
+   * - F4
+     - Several README figures could not be reproduced by the commands written beside them.
+     - minor
+     - The README's figures each name the run that made them and whether the netlist was schematic or extracted.
+     - README
+
+Cases that held, on the schematic: loop margin at least 58.4 degrees and gain margin at least 11.8 dB over the 40 crossings, input resistance at most 55.9 ohm over the same crossings, and wake-up with MC3's gate replica, which the ready detector does not watch, at 0 codes. Headroom is thin in two places at ss, -40 C, 1.62 V with low R and C, where the front-end source's cascode (xmiscas) has 3 to 9 mV of Vds beyond its saturation voltage and MP2 has 28 mV. No row moved there, and the crossing run below (ss_cold_lowrc) repeats the case on the extracted front end.
+
+Review of the first chain
+-------------------------
+
+The first chain, converting on transistors at tt, ss_cold and ff_hot with ocb2 and mirror4 as schematics, was reviewed against the requirements in the same way. Its findings led to the two further corners of the locked limits, the second front-end change above, the mismatch change below, and the drawing of ocb2 and mirror4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Rin at Iin = 0 was 101 ohm at ff, 85 C, 1.62 V, high R and C, and extraction would add Cc's bottom plate (met3, about 0.19 pF) to B.
+     - serious
+     - Corner ff_hot_lv in the locked limits. M1's bias raised to 3 uA and M2/M3, Cc, CX and Rc resized (second front-end change). ocb2 is drawn with Cc's bottom plates on X, and Rin is judged on the extracted ocb2.
+     - rows rin and rin_vhold at the five corners (CI, extracted ocb2 and mirror4); ``make crossings`` (fe_rin at eight further crossings); ocb2's LVS and its planted fault with Cc's plates swapped
+   * - D2
+     - The loop margin at 10 uA without the electrode was 43.2 degrees at ss, -40 C, 1.98 V, low R and C and 43.6 degrees at ff, -40 C, 1.98 V, and node C's pole would move down with the wiring.
+     - serious
+     - Corner ss_cold_hv in the locked limits. MC3's own gate replica, Rc of 22 kohm and the second front-end change. The loop bench breaks at d and at g2 and the lower margin is judged. b, c, d and g2 are labelled in the layout.
+     - rows ocb_pm and ocb_pm_vhold at the five corners (CI, extracted); ocb2's own row ocb2_pm at tt, ff_cold_hv and ss_hot_lv (signoff/ocb2.toml); ``make crossings`` (ocb_loop)
+   * - D3
+     - A 20-sample mismatch run at 5 uA gave a sigma of 1.9 codes, and about 1.2 codes of it were not accounted for by the plan.
+     - serious
+     - Block benches for each contributor (path_dc at 5 uA, rundown_ratio, opamp_offset, comp_threshold), the measured budget in the mismatch note, and the mismatch change below.
+     - conv_mismatch (CI); ``make mismatch`` (runs/mismatch.log)
+   * - D4
+     - The StrongARM kicked OUT and SUM by 20 to 55 mV at each evaluation edge, and the effect on the threshold was not measured.
+     - moderate
+     - The threshold bench measures the trip level in the integrator on a slow ramp, with the kick and its residue included. A resistor-loaded input pair now isolates OUT and VCM from the latch. The kick on OUT fell from 37 to 74 mV to 1.2 to 1.9 mV, and the threshold's shift from VCM from 2.35 mV to at most 0.24 mV at the five corners (threshold bench, schematic).
+     - comp_threshold, one run at each of the five corners (mismatch note) and at eight further crossings (``make crossings``)
+   * - D5
+     - 10 uA reads 255 without OVR on the chain (its gain is about 0.2 % low), while the README said that 10 uA reads 255 with OVR.
+     - minor
+     - The README says what the circuit does.
+     - README
+   * - D6
+     - The path bench printed gain and offset at SUM, and a comparator offset taken with stiff inputs would miss the kick residue, the reset level and the steering charge, 0.5 to 0.9 code together against the model's 1-code agreement.
+     - moderate
+     - Each block bench prints its figure in codes at 5 uA in the terms of the charge at SUM, the threshold and the reset level are measured in the integrator, and their units and signs are tabled in the mismatch note. The charge of reset and steering as output steps, and the model's charge balance, wait for the model.
+     - model_agree at the five corners, listed in ``signoff/pending`` until the model is built

@@ -165,3 +165,7 @@ A pair of 20/8 with loads of 16/8 cut the offset to 0.56 mV sigma, but the phase
 ## Comparator: kick residue at ff_hot
 
 With the latch's inputs on OUT and VCM, each evaluation kicked OUT by 37 to 74 mV and VCM by 4 to 10 mV. VCM recovers through its divider in about 0.6 us, so the residue at the next edge moved the threshold to -2.35 mV at ff_hot (threshold bench, schematic), beyond half a count. A resistor-loaded input pair now sits in front of the latch, and the kick on OUT is 1.2 to 1.9 mV at the five corners.
+
+## Chain: mirror4 drawn to an older schematic
+
+After the front end's bias rose to 3 uA, the chain simulated the extracted mirror4 of the first drawing, whose two cancel strings take 0.5 uA instead of 0.75 uA. A quarter of a microampere too much reached SUM, and a whole CI run read 25 to 30 codes high at every corner and input (conv_typ, conv_corners and conv_mismatch, extracted mirror4). The coqslope configuration extracts a drawn block but does not compare it with its schematic, and the CI loop stopped at the first failing configuration, so mirror4's own LVS never ran. mirror4 is redrawn to the resized schematic (64/20 units, three cancel strings), the block's own configuration has an offset row at 3 uA drawn, and `make check` runs every configuration before it fails. The same conversion at 2.5 uA at tt now reads 64 (`signoff sim signoff/coqslope.toml conv --corner tt --at iin=2.5u`, extracted ocb2 and mirror4).
