@@ -220,3 +220,55 @@ The first chain, converting on transistors at tt, ss_cold and ff_hot with ocb2 a
      - moderate
      - Each block bench prints its figure in codes at 5 uA in the terms of the charge at SUM, the threshold and the reset level are measured in the integrator, and their units and signs are tabled in the mismatch note. The charge of reset and steering as output steps, and the model's charge balance, wait for the model.
      - model_agree at the five corners, listed in ``signoff/pending`` until the model is built
+
+Mismatch change
+---------------
+
+For mismatch, the reference diode and the rundown sink became strings of stacked 4.13/16 devices (16 strings against 2), the PB leg four units, the integrator's pair 12/4.8 with 10/5 loads, mirror4's units 64/20 with a 1/4 cascode-gate diode, and a resistor-loaded input pair (16/4, 44 kohm) now stands ahead of the StrongARM latch. The change was reviewed by a reviewer who was given only the requirements and the change, and who worked the comparator, the ratios and the headroom through on the schematic and in scratch decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - mirror4 was resized in its schematic only. The chain simulated the first drawing (50/6 units, two cancel strings), and a conversion at 5 uA at tt read 154 against 128.
+     - serious
+     - The same as F1: mirror4 redrawn to the resized schematic.
+     - mirror4 LVS and row offset_mirror4; conv rows
+   * - M2
+     - The integrator's margin at ff_hot fell from 68.7 to 63.5 degrees (limit 60), about 5 degrees from the larger pair and loads, before the integrator is drawn.
+     - risk
+     - None yet. The row holds at the five corners and at eight further crossings, the least being 64.9 degrees (fs, -40 C, 1.98 V, ``make crossings``).
+     - opamp_pm at the five corners
+   * - M3
+     - With the 1/4 cascode-gate diode, mirror4's output cascode has 54 to 77 mV of Vsd against a saturation voltage of 72 to 83 mV at ff_hot_lv, so it enters triode. No row fails, and the path INL there is 0.062 % FS at VHOLD 0.30 V (schematic).
+     - risk
+     - None yet. A shorter diode (L of 3 to 3.5 um) gives the cascode room but takes it from the units, which was the reason for 1/4. The worst path INL over the corners and crossings is 0.084 % FS (fs, 85 C, 1.62 V, VHOLD 0.30 V, ``make crossings``).
+     - inl_path and inl_path_vhold at the five corners; ``make crossings``
+   * - M4
+     - The preamplifier's gain is only 3.1 to 4.3, so the latch still sets most of the comparator's offset: 1.40 mV sigma over 8 samples at tt (0.45 code), against 0.72 mV for the pair alone.
+     - remark
+     - None. It fits the mismatch row. Loads of about 88 kohm would double the gain within the 50 ns phase.
+     - comp_threshold with samples; ``make mismatch``
+   * - M5
+     - The preamplifier's time constant of about 10 ns lags the rundown slope of 31 mV/us by about 0.3 mV (0.1 code), which the threshold bench's slow ramp does not see.
+     - remark
+     - To be carried by the model as a fixed offset.
+     - model (pending)
+   * - M6
+     - A unit on NB without a cascode carries 1.235 to 1.300 uA over the corners, while the bias block's comment gave 1.5 %.
+     - remark
+     - The comment gives both spreads.
+     - none needed
+   * - M7
+     - mirror4's input node now carries 20 to 29 pF, and its pole falls to 0.32 to 0.56 MHz. After power-down at ff_hot_lv and 2.5 uA it settles 0.6 us later than before, after integration starts, and the wake-up error is 1 code with either mirror.
+     - remark
+     - None. The node is outside the front end's loop, whose margin does not move.
+     - wake and the project's row wake_low at the five corners
+
+Cases that held: DEC polarity, a decision 7 to 15 ns after the comparator clock rises, the latch pair saturated at the five corners, a kick of 1.2 to 1.85 mV on OUT and 0.18 to 0.32 mV on VCM, power-down with ap and an at VDDA and 0.16 nA in the comparator, the rundown current 1.2494 to 1.2503 uA over the corners, the rundown cascode with 0.47 V of Vds at ss_cold, path INL 0.016 to 0.062 % FS at the five corners and a conversion at 5 uA at tt of 128 (schematic).

@@ -3,7 +3,8 @@
 * REFERENCE DIODE
 * Each eighth of the diode is two strings of two stacked devices, the same as the rundown
 * sink, for four times the matched area of a unit. Stacked devices are 3 % wider so that a
-* single unit on NB still carries 1.25 uA (within 1.5 % over the corners).
+* cascoded single unit on NB still carries 1.25 uA (within 1.5 % over the corners). Units
+* without a cascode spread from -1.2 to +4 %.
 xmreft0 IREF IREF refmid VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ sixteen strings against the rundown's two
 xmreft1 IREF IREF refmid VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ as above
 xmreft2 IREF IREF refmid VSSA sky130_fd_pr__nfet_01v8_lvt w=4.13 l=16 ad=1.198 as=1.198 pd=8.84 ps=8.84  $ as above
