@@ -203,7 +203,7 @@ The first chain, converting on transistors at tt, ss_cold and ff_hot with ocb2 a
    * - D3
      - A 20-sample mismatch run at 5 uA gave a sigma of 1.9 codes, and about 1.2 codes of it were not accounted for by the plan.
      - serious
-     - Block benches for each contributor (path_dc at 5 uA, rundown_ratio, opamp_offset, comp_threshold), the measured budget in the mismatch note, and the mismatch change below.
+     - Block benches for each contributor (path_dc at 5 uA, rundown_ratio, opamp_offset, comp_threshold), the measured budget in the mismatch note, and the mismatch change below. The 30-sample run reads 1.45 codes on the extracted chain, above the 1.2 aimed at, and stays listed as unmet with three recorded attempts.
      - conv_mismatch (CI); ``make mismatch`` (runs/mismatch.log)
    * - D4
      - The StrongARM kicked OUT and SUM by 20 to 55 mV at each evaluation edge, and the effect on the threshold was not measured.

@@ -169,3 +169,13 @@ With the latch's inputs on OUT and VCM, each evaluation kicked OUT by 37 to 74 m
 ## Chain: mirror4 drawn to an older schematic
 
 After the front end's bias rose to 3 uA, the chain simulated the extracted mirror4 of the first drawing, whose two cancel strings take 0.5 uA instead of 0.75 uA. A quarter of a microampere too much reached SUM, and a whole CI run read 25 to 30 codes high at every corner and input (conv_typ, conv_corners and conv_mismatch, extracted mirror4). The coqslope configuration extracts a drawn block but does not compare it with its schematic, and the CI loop stopped at the first failing configuration, so mirror4's own LVS never ran. mirror4 is redrawn to the resized schematic (64/20 units, three cancel strings), the block's own configuration has an offset row at 3 uA drawn, and `make check` runs every configuration before it fails. The same conversion at 2.5 uA at tt now reads 64 (`signoff sim signoff/coqslope.toml conv --corner tt --at iin=2.5u`, extracted ocb2 and mirror4).
+
+## Mismatch: sigma above 1.2 codes at 5 uA
+
+The project holds the code's sigma at 5 uA to 1.2 codes over 30 samples (`make mismatch`, tt, seed 7). The present design reads 1.45 codes, codes 125 to 130, worst error 3 codes (`runs/mismatch.log`, ocb2 and mirror4 extracted). Three attempts are recorded.
+
+- The block resize of commit 166257c (mirror4 units 64/20, stacked reference and rundown, four-unit PB leg, larger op-amp pair, comparator preamplifier) took the sigma from 2.60 to 1.03 codes on the front end of that commit (2 uA bias, ocb2 as schematic). The log of that run was not kept. With the present front end (3 uA bias, M2/M3 35/8.6) and both blocks extracted it reads 1.45.
+- M2/M3 at twice the area (49.5/12.2) left the loop 45.6 degrees of margin at ss_cold_hv, under the 50 degrees that the front end keeps, and 1.75 times (46.3/11.4) left 49.5 degrees (ocb_loop, schematic). The larger gates load g2, where the MB follower sets a pole that the loop crosses near 7 MHz.
+- M2/M3 at 1.5 times the area (42.9/10.55, ocb2 redrawn, SIGNOFF PASS on its own configuration) kept 52.3 degrees on the extracted ocb2 and lowered the path's sigma by 11 % on the schematic (0.865 against 0.970 codes on the same 8 samples, `path_dc` with `runs/mismatch.toml`). On the extracted ocb2 and mirror4 the path read 1.42 codes over 9 samples, against 0.865 on the schematic over 8. The change was not kept, because it cannot bring the conversion to 1.2 codes and costs 7 degrees of margin.
+
+The extracted path reads about half as much again as the schematic, which the schematic budget of the mismatch note does not hold, and its cause is not known yet. The next steps are the path's sigma over 30 extracted samples with its split by device group, then the finger widths of the drawn matched devices, and chopping of M2/M3 with rotation of the 4:1 units, which is a change of architecture and needs its own review.

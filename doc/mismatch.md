@@ -33,7 +33,7 @@ The threshold bench runs the integrator with its comparator clocked at 10 MHz th
 
 ## Budget
 
-Each line is the sigma over 30 mismatch samples at tt on seed 7, on the schematic, from `signoff sim CONFIG BENCH --corner tt --samples 30 --seed 7 -j 3`, where CONFIG includes `signoff/coqslope.toml` and adds a row of `statistic = "sigma"` on the figure, as the rows `path_sigma`, `rundown_sigma`, `opamp_sigma` and `comp_sigma` of `runs/mismatch.toml` do. Their limits are the project's budget, not the specification's. "Before" is the design of commit 31429f2, "after" is this branch.
+Each line is the sigma over 30 mismatch samples at tt on seed 7, on the schematic, from `signoff sim CONFIG BENCH --corner tt --samples 30 --seed 7 -j 3`, where CONFIG includes `signoff/coqslope.toml` and adds a row of `statistic = "sigma"` on the figure, as the rows `path_sigma`, `rundown_sigma`, `opamp_sigma` and `comp_sigma` of `runs/mismatch.toml` do. Their limits are the project's budget, not the specification's. "Before" is the design of commit 31429f2 and "after" that of commit 166257c, both with the front end of the plan (2 uA bias).
 
 | Contributor | Figure | Before | After |
 |---|---|---|---|
@@ -77,7 +77,7 @@ The chain draws 208 to 220 uA at tt, 11 uA more than before, mostly the input st
 
 ## Comparator threshold and kick at the corners
 
-Threshold bench, one run per corner, schematic. "Latch on OUT" is the comparator as it was, with the resized bias and op-amp. "Input stage" is this branch.
+Threshold bench, one run per corner, schematic. "Latch on OUT" is the comparator as it was, with the resized bias and op-amp. "Input stage" is the comparator with its preamplifier (commit 166257c).
 
 | Corner | Latch on OUT: vth | kick OUT, SUM, VCM | Input stage: vth | kick OUT, SUM, VCM |
 |---|---|---|---|---|
@@ -96,3 +96,7 @@ The lines that do not belong to ocb2 add up to 0.82 codes after the resize (PB l
 ## Mismatch run
 
 `make mismatch` runs one conversion at 5 uA at tt with 30 samples on seed 7, judged by the row `conv_sigma` of `runs/mismatch.toml` (sigma of `conv.code` at most 1.2 codes). It writes `runs/mismatch.log` and keeps the run's `spec/values.csv` as `runs/mismatch.values.csv`, whose `conv_code_samples` rows list each sample's code.
+
+On the present design, with ocb2 and mirror4 extracted, the run reads a sigma of 1.45 codes, codes 125 to 130 and a worst error of 3 codes, so `conv_sigma` is missed and stands in `signoff/pending`. On the front end of commit 166257c the same run read 1.03 codes.
+
+With the present front end the path reads 0.98 codes on the schematic over 30 samples (`signoff sim runs/mismatch.toml path_dc --corner tt --samples 30 --seed 7 --schematic`), close to the 0.91 of the table above. The extracted path has not been run over 30 samples. In the third attempt of the design failures (M2/M3 at 1.5 times the area), the same command without `--schematic` read 1.42 codes over 9 samples, against 0.865 on the schematic over 8. A path line near 1.4 codes would account for the conversion's 1.45. The attempts made so far and the next steps are in the design failures ("Mismatch: sigma above 1.2 codes at 5 uA").
