@@ -166,7 +166,7 @@ The change was reviewed by a reviewer who was given only the requirements and th
    * - F3
      - mirror4's own bench still drew 2 to 12 uA (the old bias) and had no row on the cancel sink, so a wrong string count passed it.
      - moderate
-     - The bench draws 3 to 13 uA, and a row holds the SUM current at 3 uA drawn within 20 nA (half a code).
+     - The bench draws 3 to 13 uA, and a row holds the SUM current at 3 uA drawn within 20 nA (about two codes).
      - rows inl_mirror4 and offset_mirror4
    * - F4
      - Several README figures could not be reproduced by the commands written beside them.

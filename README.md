@@ -46,9 +46,9 @@ Every figure below is from the CI run of commit 7b396c9 (`.ci/run` in a fresh cl
 | Power-down VDDA current, hold pin excluded | 200 nA | | | 109 nA | | |
 | Logic bench failures | 0 | 0 | | | | |
 
-The design margins are rows of the project's own (`rin_margin`, `ocb_pm_margin` and their hold-pin variants), because drawing the other blocks can only add capacitance at the front end's nodes. The 2.5 uA wake-up row is also the project's own. Most of the power-down current holds the front end's node B just below its working level, so that the first frame after release is right.
+The design margins are rows of the project's own (`rin_margin` and `ocb_pm_margin`, and the hold-pin rows `rin_vhold` and `ocb_pm_vhold` carry the same bars), because drawing the other blocks can only add capacitance at the front end's nodes. The 2.5 uA wake-up row is also the project's own. Most of the power-down current holds the front end's node B just below its working level, so that the first frame after release is right.
 
-The converter model, the Icarus reset test, the OpenROAD flow of the logic and the datasheet are not built yet. `signoff/pending` lists them with every row that they bear, together with the figures not met yet, and `signoff run signoff/coqslope.toml` ends SIGNOFF OPEN until they are done.
+The converter model (with its noise estimate), the Icarus reset test, the OpenROAD flow of the logic, two planted faults and the datasheet are not built yet. `signoff/pending` lists every row that they bear, the planted faults and the figures not met yet, and `signoff run signoff/coqslope.toml` ends SIGNOFF OPEN until they are done.
 
 ## Pins
 

@@ -10,7 +10,7 @@ mirror4 is drawn by one klayout.db script, `layout/mirror4.py`, on the device he
 
 The five 4:1 units (64/20 each) lie in one row as A A B A A, the output unit in the middle, with a shorted dummy at each end, and their cascodes lie in a row of their own below in the same order. The three cancel strings of five stacked devices lie side by side between two dummy strings, and their gates are contacted between them. The small bias, power-down and steering devices fill a row under the cascodes and a row above the strings. The PMOS sit in one n-well whose taps run round it, between the columns and between the rows, and a substrate guard ring surrounds the block. Every port is labelled on met1, as are the inner nets steer (met2), pcas, ncas, cana (met2), ncsrc, ina0 to ina3 and outa. The sizes and finger counts of the units and cascodes are constants at the top of the script.
 
-`signoff/mirror4.toml` signs the block off alone: DRC in KLayout's deck and in Magic's full rules, LVS, extraction, and two rows of the project's own on the extracted netlist. Its bench, `bench/mirror4_dc`, biases mirror4 with the bias block, draws an ideal 3 to 13 uA out of IIN (the front end's 3 uA bias plus 0 to 10 uA) and holds SUM at VCM. It prints `gain` (change of SUM current over the 10 uA span), `offset_na` (SUM current at 3 uA drawn, where the cancel sink takes I/4) and, after the endpoint fit of `coqslope/measure.py`, `inl_pct_fs`. The INL limit of 0.05 % FS is the project's own, half of the specification's path INL, and the offset limit of 20 nA is half a code. The figures below are from `signoff run signoff/mirror4.toml`, which ended SIGNOFF PASS in 45 s.
+`signoff/mirror4.toml` signs the block off alone: DRC in KLayout's deck and in Magic's full rules, LVS, extraction, and two rows of the project's own on the extracted netlist. Its bench, `bench/mirror4_dc`, biases mirror4 with the bias block, draws an ideal 3 to 13 uA out of IIN (the front end's 3 uA bias plus 0 to 10 uA) and holds SUM at 0.7 VDDA, the level of VCM. It prints `gain` (change of SUM current over the 10 uA span), `offset_na` (SUM current at 3 uA drawn, where the cancel sink takes I/4) and, after the endpoint fit of `coqslope/measure.py`, `inl_pct_fs`. The INL limit of 0.05 % FS is the project's own, half of the specification's path INL, and the offset limit of 20 nA is about two codes at SUM (9.77 nA a code), well below the 250 nA of a missing cancel string. The figures below are from `signoff run signoff/mirror4.toml`, which ended SIGNOFF PASS in 45 s.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
