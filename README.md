@@ -104,7 +104,7 @@ The areas, wiring and rows are from the same CI run (`signoff run signoff/ocb2.t
 
 `make sim` runs one conversion at 5 uA at the typical corner and prints its code. `make check` is what CI runs: it builds the co-simulation library, runs the measurement tests, draws the layouts and runs `signoff run` on every configuration in `signoff/`, each to its end, and fails if any did.
 
-A whole `.ci/run` from a fresh clone of commit 7b396c9, with an empty HOME, took 59 minutes on 8 cores (403 CPU-minutes), against the 30 minutes aimed at. Two other simulations shared the machine for its first ten minutes. One conversion frame takes 5 to 10 minutes on one thread with ocb2 and mirror4 extracted, and the 25 conversions and 10 wake-up runs set the time.
+A whole `.ci/run` from a fresh clone of commit 7b396c9, with an empty HOME, took 59 minutes on 8 cores (403 CPU-minutes), with two other simulations sharing the machine for its first ten minutes. From a fresh clone of commit e382dc7 on an otherwise idle machine it took 48 minutes (339 CPU-minutes). Both are over the 30 minutes aimed at. One conversion frame takes 5 to 10 minutes on one thread with ocb2 and mirror4 extracted, and the 25 conversions and 10 wake-up runs set the time.
 
 Runs too long for CI are make targets whose logs under `runs/` are the record, misses included: `make mismatch` and `make crossings` (above), and at every corner `make wake3` (a third frame after power-down), `make overrange` (a 10.5 uA frame followed by a 5 uA frame) and `make clock_stopped` (power-down with CLK stopped). The last three were run on the design before the mismatch resize (schematic), where the first frame after power-down matched the third at every corner, the 5 uA frame after an over-range frame was within 1 code of ideal, and the first frame after a power-down through a stopped clock matched the next. They have not been run on the present design.
 
