@@ -18,5 +18,6 @@ ac dec 20 1 10k
 let zin = mag(v(IIN)/i(vmeas))
 meas ac rin_worst max zin
 echo "rin_ohm = $&rin_worst"
+wrdata fe_rin.txt zin
 .endc
 .end
