@@ -112,3 +112,15 @@ crossings: build layout
 	for bench in $(CROSSING_BENCHES); do \
 		tail -n +2 $(CROSSINGS_OUT)/$$bench/spec/values.csv >> runs/crossings.values.csv || status=1; \
 	done; exit $$status
+
+# DATASHEET PLOTS
+# The figures of the datasheet, from one configuration's signoff output. The model's
+# figures need its bench, so PLOT_FIGURES can name a subset (rin, wake, model).
+PLOT_DIR ?= build/signoff/coqslope
+PLOT_COMMIT ?= $(shell git rev-parse --short HEAD 2>/dev/null)
+PLOT_FIGURES ?= rin,wake,model
+
+.PHONY: plots
+
+plots:
+	python3 -m coqslope.plots $(PLOT_DIR) --figures $(PLOT_FIGURES) $(if $(PLOT_COMMIT),--commit $(PLOT_COMMIT))
