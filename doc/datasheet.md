@@ -1,0 +1,173 @@
+# coqslope datasheet
+
+coqslope is a current-input dual-slope ADC macro in SKY130 for the amperometric readout of an electrode. It converts 0 to 10 uA flowing into IIN to 8 bits at 25 kS/s from a 10 MHz clock. The electrode sees a second-order orderly current buffer (OCBII, block ocb2), which holds the input at the hold pin's potential and copies the electrode current out. A cascode mirror (mirror4) scales the copy 4:1 into a Miller integrator with a 40 pF MIM feedback capacitor (integ). A 1.25 uA rundown, mirrored 1:8 from the 10 uA reference (rundown and bias), brings the integrator back while the SystemVerilog control logic counts the decisions of a StrongARM comparator (strongarm). A power-down pin cuts every bias and has a defined wake-up.
+
+```
+ VHOLD ---+---------------------------+ hold switch (power-down, wake-up)
+          |                           |
+ IIN -----+--[ ocb2 ]-- I + Iin --[ mirror4 ]-- Iin/4 --+--> SUM or DUMP
+                                   4:1, I/4 cancel       |
+ IREF --[ bias ]-- NB NC PB PC, VCM, DUMP                |
+          +--[ rundown ]-- 1.25 uA sink ------------------+--> SUM or DUMP
+                                                          |
+                                             SUM --[ integ ]-- OUT
+                                                   VCM --[ strongarm ]-- DEC
+ CLK, RST_N, PD --[ coqslope_ctrl ]<-- DEC
+                    --> steering, integrator reset, comparator clock, DOUT[7:0], OVR, DRDY
+```
+
+## Operation
+
+A frame is 400 clock cycles (40 us). The integrator is reset for 14 cycles, integrates Iin/4 for 128 cycles and is then run down by 1.25 uA while the logic counts comparator decisions, up to 256 counts. The code is round(Iin / 39.0625 nA). A rundown that reaches 256 counts sets OVR and DOUT reads 255. DRDY is high for one cycle when DOUT and OVR are loaded at the end of every completed frame.
+
+When PD is asserted, every bias is cut, the integrator is held in reset, the comparator clock is stopped and IIN is switched to the hold pin. After PD is released, frame 0 starts on the 50th rising edge of CLK, which is 4.97 us after the release at 10 MHz. PD and RST_N assert asynchronously and release through a two-flop synchronizer. A frame cut by power-down loads neither DOUT nor DRDY.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| IIN | analog in | electrode current, 0 to 10 uA into the pin |
+| VHOLD | analog in | hold voltage for the input, also the electrode's return |
+| IREF | analog in | 10 uA reference current into the pin |
+| CLK | in | 10 MHz conversion clock |
+| RST_N | in | logic reset, active low, asserted asynchronously |
+| PD | in | power-down, active high, asserted asynchronously |
+| DOUT[7:0] | out | code of the last completed frame |
+| OVR | out | the last rundown reached 256 counts |
+| DRDY | out | one-cycle strobe when DOUT and OVR are loaded |
+| VDDA, VSSA | supply | analog supply and ground |
+| VDDD, VSSD | supply | logic and interface cells |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDA, VDDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Input current into IIN | 0 | | 10 | uA |
+| VHOLD, from a source of at most 1 kohm | 0.30 | 0.35 | 0.45 | V |
+| IREF, sourced into the pin | | 10 | | uA |
+| Resistance beside the IREF source | 1 | | | Gohm |
+| CLK frequency | | 10 | | MHz |
+
+The benches model the electrode as 10 Mohm in parallel with 50 pF from IIN to the hold node, and drive CLK with 1 ns edges through 50 ohm.
+
+## Results
+
+Every figure in the tables below comes from the CI run of commit e382dc7 (`.ci/run` in a fresh clone, which runs `signoff run` on each configuration in `signoff/`). In the macro's configuration the analog blocks are transistors. ocb2 and mirror4 are their extracted layouts, the other blocks are schematics with estimated wire loads, and the control logic is co-simulated from its RTL. We call this netlist "transistors, extracted front end" below. The table that signoff writes marks these rows "met on the schematic" because the configuration is of kind models, but the cells of every run hold ocb2 and mirror4 as extracted by Magic.
+
+The five corners are those of the specification's locked limits.
+
+| Corner | Process | Supply | Temperature | R and C |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_cold | ss | 1.62 V | -40 C | high |
+| ff_hot | ff | 1.98 V | 85 C | low |
+| ss_cold_hv | ss | 1.98 V | -40 C | low |
+| ff_hot_lv | ff | 1.62 V | 85 C | high |
+
+Each cell holds the worst figure at that corner over the inputs that the row sweeps, and the tt column is the typical figure. A blank cell is a corner that the row does not run.
+
+| Row | Specification's limit | tt | ss_cold | ff_hot | ss_cold_hv | ff_hot_lv | Worst, where | Source |
+|---|---|---|---|---|---|---|---|---|
+| `rin` input resistance, worst to 10 kHz, 0, 1, 5 and 10 uA | at most 100 ohm | 35.4 | 27.9 | 47.6 | 21.0 | 57.2 | 57.2 ohm, ff_hot_lv, 0 uA | transistors, extracted front end |
+| `inl_path` current-path INL, endpoint fit, DC sweep | at most 0.1 % FS | 0.033 | 0.039 | 0.014 | 0.031 | 0.037 | 0.039 % FS, ss_cold | transistors, extracted front end |
+| `ocb_pm` front-end loop phase margin, with and without the electrode | at least 45 deg | 66.0 | 67.6 | 60.4 | 60.6 | 62.2 | 60.4 deg, ff_hot | transistors, extracted front end |
+| `opamp_pm` integrator op-amp phase margin over the output swing | at least 60 deg | 72.8 | 84.2 | 63.5 | 70.1 | 76.5 | 63.5 deg, ff_hot | transistors, extracted front end |
+| `conv_typ` conversion error at 2.5, 5 and 9 uA, typical | at most 2 codes | 0 | | | | | 0 codes | transistors, extracted front end |
+| `conv_corners` conversion error at 2.5, 5 and 9 uA | at most 4 codes | 0 | 1 | 1 | 1 | 1 | 1 code, every corner but tt | transistors, extracted front end |
+| `conv_mismatch` conversion error at 5 uA, 10 mismatch samples | at most 6 codes | 4 | | | | | 4 codes, sample 4 | transistors, extracted front end |
+| `wake` first frame 5 us after release against the settled code, 9 uA | at most 2 codes | 0 | 0 | 0 | 0 | 1 | 1 code, ff_hot_lv | transistors, extracted front end |
+| `ipd` power-down VDDA current, hold pin excluded | at most 200 nA | | | 109.2 | | | 109.2 nA, ff_hot | transistors, extracted front end |
+| `iact` active VDDA current over a frame, 2.5, 5 and 9 uA | at most 450 uA | 287.0 | | | | | 287.0 uA, 9 uA | transistors, extracted front end |
+| `inl_model` INL over the full range | at most 0.5 LSB | | | | | | not built in this run | model |
+| `dnl_model` DNL over the full range | at most 0.5 LSB | | | | | | not built in this run | model |
+| `missing_model` missing codes | 0 | | | | | | not built in this run | model |
+| `model_agree` model against transistors at mid-scale | at most 1 code | | | | | | not built in this run | model and transistors |
+| `noise_model` input-referred noise, stretch | at most 0.25 LSB rms | | | | | | not built in this run | model, from .noise |
+| `logic_bench` failed checks of the self-checking logic bench | 0 | 0 | | | | | 0 | RTL |
+| `logic_reset` outputs unknown after reset in Icarus | 0 | | | | | | not built in this run | RTL |
+| `flow_route` routing violations of the control logic | 0 | | | | | | not built in this run | OpenROAD flow |
+| `flow_setup` setup slack, slow and fast corners, 5 % derate | at least 0 ns | | | | | | not built in this run | OpenROAD flow |
+| `flow_hold` hold slack, slow and fast corners, 5 % derate | at least 0 ns | | | | | | not built in this run | OpenROAD flow |
+
+The rows marked "not built in this run" have no bench yet, and they stand in the pending list of the sign-off until the next CI run fills them in. The run therefore ends SIGNOFF OPEN.
+
+### Rows of the project's own
+
+Drawing the other blocks can only add capacitance at the front end's nodes, so we hold the extracted front end to tighter bars than the specification's and repeat the front-end rows at both ends of the hold pin's range. The wake-up row is also run at 2.5 uA, where the front end's node B sits lowest. These rows come from the same CI run and netlist.
+
+| Row | Limit | tt | ss_cold | ff_hot | ss_cold_hv | ff_hot_lv |
+|---|---|---|---|---|---|---|
+| `rin_margin` input resistance, 0 to 10 uA | at most 80 ohm | 35.4 | 27.9 | 47.6 | 21.0 | 57.2 |
+| `rin_vhold` input resistance, 0 and 10 uA, VHOLD 0.30 and 0.45 V | at most 80 ohm | 35.6 | 28.1 | 47.9 | 21.3 | 57.4 |
+| `ocb_pm_margin` front-end loop phase margin | at least 50 deg | 66.0 | 67.6 | 60.4 | 60.6 | 62.2 |
+| `ocb_pm_vhold` front-end loop phase margin, VHOLD 0.30 and 0.45 V | at least 50 deg | 65.9 | 67.5 | 60.4 | 60.4 | 62.2 |
+| `inl_path_vhold` current-path INL, VHOLD 0.30 and 0.45 V | at most 0.1 % FS | 0.047 | 0.049 | 0.032 | 0.040 | 0.059 |
+| `wake_low` wake-up at 2.5 uA | at most 2 codes | 0 | 0 | 0 | 0 | 1 |
+
+The release-to-frame delay read by the wake benches is 4.97 us at every corner. The planted fault of the macro's configuration (the DUMP divider without its power-down footer) is caught by `ipd` at 23.8 uA.
+
+### Drawn blocks alone
+
+ocb2 and mirror4 each have a configuration of kind analog, which adds DRC in KLayout's and Magic's decks, LVS and extraction to one row on the block alone. Both ended SIGNOFF PASS in the same CI run. Their corners are their own. ocb2 runs at tt, ff_cold_hv (ff, 1.98 V, -40 C, low R and C) and ss_hot_lv (ss, 1.62 V, 85 C, high R and C), and mirror4 at tt, ss_cold and ff_hot.
+
+| Row | Limit | tt | Other corners | Source |
+|---|---|---|---|---|
+| `ocb2_pm` ocb2 loop margin with IOUT held | at least 45 deg | 65.7 | 60.2 at ff_cold_hv, 62.6 at ss_hot_lv | extracted layout |
+| `inl_mirror4` 4:1 mirror INL, 3 to 13 uA drawn | at most 0.05 % FS | 0.0068 | 0.0167 at ss_cold, 0.0167 at ff_hot | extracted layout |
+| `offset_mirror4` SUM current with no signal | within 20 nA | -10.8 | -14.9 at ss_cold, -2.0 at ff_hot | extracted layout |
+
+The limits of these rows are the project's own. The planted fault of ocb2 (Cc's plates swapped) is caught by LVS.
+
+## Area
+
+ocb2 and mirror4 are drawn, and their areas are the `CELL.area_um2` figures of the CI run of commit e382dc7. The other blocks are not drawn yet, so their areas are estimates.
+
+| Block | Area (um^2) | Basis |
+|---|---|---|
+| ocb2 | 83,127 | drawn (193 x 430 um) |
+| mirror4 | 35,679 | drawn |
+| bias | 20,600 | estimate, 3,128 um^2 of devices and 5,900 um^2 of MIM plates (10 pF on VCM, 2 pF on DUMP) |
+| integ | 27,700 | estimate, 549 um^2 of devices and 20,786 um^2 of MIM plates (Cf of 40 pF and Cc of 2 pF) |
+| rundown | 1,200 | estimate, 282 um^2 of devices |
+| strongarm | 1,200 | estimate, 291 um^2 of devices |
+| control logic and interface cells | 4,000 | estimate, 1,997 um^2 of standard cells |
+| Total of the blocks | 173,600 | 118,806 drawn and 54,800 estimated |
+
+The estimates of the analog blocks are taken from their schematics. Device area is W x L + AD + AS of every MOSFET plus w x l of every res_high_po, and plate area is w x l of every cap_mim_m3_1. The two drawn blocks set the layout factors:
+
+- mirror4 has no capacitor, and its drawn area is 4.28 times its device area (8,339 um^2). This factor covers dummies, guard rings, taps and wiring.
+- ocb2 has 3,554 um^2 of devices and 55,597 um^2 of plates. With the device factor of 4.28, the rest of its drawn area is 1.22 times its plate area, which covers plate spacing and the met3 sheet.
+
+The control logic was synthesized with Yosys (`synth`, `dfflibmap` and `abc` onto the sky130_fd_sc_hd typical Liberty) to 196 cells and 1,897 um^2, of which 42 flip-flops take 1,059 um^2. The interface cells of the top level (buffers, inverters and the clock gate) add 100 um^2. We assume 50 % placement utilization. This is a first figure until the OpenROAD flow of the logic reports its own. The total does not include the wiring between blocks or any pad ring.
+
+## Input resistance
+
+![Input resistance against frequency](rin.png)
+
+The curves are |Zin| from IIN to the hold node at 0 and 10 uA at the five corners, from `signoff sim signoff/coqslope.toml fe_rin --corner CORNER --at iin=I` at commit d1a72a7 (transistors, extracted front end). That commit only adds the written curve to the fe_rin bench, and the ten runs printed the same worst figures as the CI run of commit e382dc7. The resistance is flat up to about 1 kHz, where the compensation capacitor takes over, and it is highest at zero input hot at the low supply.
+
+## Wake-up
+
+![First frames after power-down release](wake.png)
+
+The upper plot shows PD, BUSY and DRDY at tt, and the lower plot the code of each frame against the settled code at every corner, both at 9 uA from the wake runs of the CI run of commit e382dc7 (transistors, extracted front end). Frame 0 starts 4.97 us after the release. Only ff_hot_lv reads one code off in frame 0, against the specification's 2 codes. The integrator output is saved by the wake bench but not written to its data file, so it is not plotted.
+
+## Code error and linearity
+
+The code error against input and the INL and DNL against code are drawn from the model bench, which is not built in this run. `make plots` writes them with the figures above once the bench has run. The code error figure marks the transistor conversions of the conv rows at 2.5, 5 and 9 uA and the model bench's own mid-scale frame.
+
+## Layout
+
+![ocb2 layout](layout_ocb2.png)
+
+![mirror4 layout](layout_mirror4.png)
+
+## Unmet figures and what was not run
+
+- The mismatch sigma at 5 uA is 1.45 codes over 30 samples on seed 7 (codes 125 to 130, `make mismatch`, ocb2 and mirror4 extracted), against the project's own target of 1.2 codes. The specification's row, 6 codes over the ten samples of CI, is met with 4 codes.
+- The converter model, its noise estimate, the Icarus reset test and the OpenROAD flow of the logic are not built, so the rows `inl_model`, `dnl_model`, `missing_model`, `model_agree`, `noise_model`, `logic_reset`, `flow_route`, `flow_setup` and `flow_hold` have no figure. The planted circuit fault that moves a model figure and the planted logic fault are not written yet.
+- bias, integ, rundown, strongarm and the control logic are not drawn. They are simulated as schematics with estimated wire loads, and their areas above are estimates.
+- The long runs (a third frame after power-down, an over-range frame followed by a 5 uA frame, and power-down with the clock stopped) were last run on the schematic before the mismatch resize and have not been run on the present design.
+- The shortest bench of each block was run at eight crossings of the supply, temperature and process ranges in the run recorded at commit f04630e (`make crossings`), and every row held. The worst input resistance there was 58.4 ohm (sf, 85 C, 1.62 V, 0 uA, VHOLD 0.45 V) and the worst front-end loop margin 59.7 deg (ff, -40 C, 1.98 V, VHOLD 0.30 V), both with ocb2 and mirror4 extracted.
