@@ -322,9 +322,12 @@ def draw_code_error(data, path, run_name, source):
     for corner, model in data["models"].items():
         # transition_ua of a code is the input at which that code begins, so each code's
         # centre lies halfway to the next transition and the line carries no quantization.
+        # A missing code has no centre, so only neighbouring codes are paired.
         linearity = model["linearity"]
-        centres = (linearity["transition_ua"][:-1] + linearity["transition_ua"][1:]) / 2
-        error = linearity["code"][:-1] - centres * 1e-6 / LSB_CURRENT
+        codes, transitions = linearity["code"], linearity["transition_ua"]
+        pairs = np.flatnonzero(np.diff(codes) == 1)
+        centres = (transitions[pairs] + transitions[pairs + 1]) / 2
+        error = codes[pairs] - centres * 1e-6 / LSB_CURRENT
         axis.plot(centres, error, color=COLORS[corner], linewidth=1.0, label=corner)
 
         compared = model["conversion"]
@@ -332,8 +335,8 @@ def draw_code_error(data, path, run_name, source):
                   markerfacecolor="none", color=COLORS[corner], markersize=6)
 
         currents = np.array([current for current, _ in data["conversions"][corner]])
-        codes = np.array([code for _, code in data["conversions"][corner]])
-        axis.plot(currents * 1e6, codes - currents / LSB_CURRENT, "o", color=COLORS[corner], markersize=4)
+        converted = np.array([code for _, code in data["conversions"][corner]])
+        axis.plot(currents * 1e6, converted - currents / LSB_CURRENT, "o", color=COLORS[corner], markersize=4)
 
     axis.plot([], [], "ko", markersize=4, label="conv, transistors")
     axis.plot([], [], "ks", markerfacecolor="none", markersize=6, label="model bench frame")

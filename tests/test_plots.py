@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from coqslope.plots import CONV_CURRENTS, CORNERS, PlotError, find_run, main, read_csv, spice_number
+from coqslope.plots import CONV_CURRENTS, CORNERS, RIN_CURRENTS, PlotError, find_run, main, read_csv, spice_number
 
 LSB_UA = 0.0390625
 
@@ -30,6 +30,28 @@ def write_conv(spec, corner):
         folder.mkdir(parents=True)
         (folder / "post.log").write_text(f"frame0_code = 1\ncode = {round(current / 39.0625e-9)}\n")
         (folder / "cells.spice").write_text("* ocb2, extracted by Magic\n* bias\n")
+
+
+def write_rin(spec, corner, current, peak=40.0):
+    folder = spec / "fe_rin" / f"{corner}_iin_{current * 1e6:g}u"
+    folder.mkdir(parents=True)
+    frequency = np.logspace(0, 4, 81)
+    impedance = 10.0 + (peak - 10.0) * (frequency / 1e4) ** 2
+    (folder / "fe_rin.txt").write_text("".join(f" {f:.10e}  {z:.10e} \n" for f, z in zip(frequency, impedance)))
+    (folder / "run.log").write_text(f"rin_ohm = {peak}\n")
+    (folder / "cells.spice").write_text("* ocb2, extracted by Magic\n* mirror4, extracted by Magic\n* bias\n")
+    return folder
+
+
+@pytest.fixture
+def rin_set(tmp_path):
+    spec = tmp_path / "signoff" / "spec"
+    for corner in CORNERS:
+        for current in RIN_CURRENTS:
+            write_rin(spec, corner, current)
+    out = tmp_path / "doc"
+    out.mkdir()
+    return tmp_path / "signoff", out
 
 
 @pytest.fixture
@@ -97,6 +119,31 @@ def test_read_csv_garbled(tmp_path, text, message):
     with pytest.raises(PlotError, match=message):
         read_csv(path, ["code", "transition_ua", "inl_lsb", "dnl_lsb"], integer=("code",),
                  last_may_be_empty=("dnl_lsb",))
+
+
+# INPUT RESISTANCE FIGURE
+
+
+def test_rin_figure(rin_set):
+    folder, out = rin_set
+    main([str(folder), "--figures", "rin", "--out", str(out)])
+    assert [path.name for path in out.iterdir()] == ["rin.png"]
+
+
+def test_rin_curve_must_match_printed_figure(rin_set):
+    folder, out = rin_set
+    (folder / "spec" / "fe_rin" / "ff_hot_lv_iin_10u" / "run.log").write_text("rin_ohm = 20\n")
+    with pytest.raises(PlotError, match="printed rin_ohm"):
+        main([str(folder), "--figures", "rin", "--out", str(out)])
+    assert not list(out.iterdir())
+
+
+def test_rin_curve_short_of_10_khz(rin_set):
+    folder, out = rin_set
+    path = folder / "spec" / "fe_rin" / "tt_iin_0u" / "fe_rin.txt"
+    path.write_text("".join(path.read_text().splitlines(keepends=True)[:-5]))
+    with pytest.raises(PlotError, match="not 1 Hz to 10 kHz"):
+        main([str(folder), "--figures", "rin", "--out", str(out)])
 
 
 # MODEL FIGURES
