@@ -27,7 +27,7 @@ When PD is asserted, every bias is cut, the integrator is held in reset, the com
 | Pin | Direction | Function |
 |---|---|---|
 | IIN | analog in | electrode current, 0 to 10 uA into the pin |
-| VHOLD | analog in | hold voltage for the input, also the electrode's return |
+| VHOLD | analog in | hold voltage, the potential at which IIN is held awake and in power-down |
 | IREF | analog in | 10 uA reference current into the pin |
 | CLK | in | 10 MHz conversion clock |
 | RST_N | in | logic reset, active low, asserted asynchronously |
