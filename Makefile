@@ -112,3 +112,31 @@ crossings: build layout
 	for bench in $(CROSSING_BENCHES); do \
 		tail -n +2 $(CROSSINGS_OUT)/$$bench/spec/values.csv >> runs/crossings.values.csv || status=1; \
 	done; exit $$status
+
+# RESET TEST
+# Icarus runs every reset sequence on its own copy of the RTL, and only the
+# figure goes to stdout.
+RESET := $(LOGIC)/reset
+
+.PHONY: reset-test
+
+$(RESET)/reset_test.vvp: rtl/coqslope_ctrl.sv tb/reset_test.sv
+	rm -rf $(RESET)
+	mkdir -p $(RESET)
+	iverilog -g2012 -Wall -s reset_test -o $@ rtl/coqslope_ctrl.sv tb/reset_test.sv \
+		> $(RESET)/build.log 2>&1 || { cat $(RESET)/build.log >&2; exit 1; }
+
+reset-test: $(RESET)/reset_test.vvp
+	vvp -n $< > $(RESET)/run.log
+	grep '^unknown_outputs = ' $(RESET)/run.log
+
+# LOGIC FLOW
+# The stock OpenROAD flow on two cores, then OpenSTA at each corner. Results,
+# logs and reports stay under build/flow.
+.PHONY: flow flow-image
+
+flow:
+	flow/run.sh
+
+flow-image:
+	$(PYTHON_EXE) flow/image.py build/flow/results/sky130hd/coqslope_ctrl/base/6_final.gds doc/layout_ctrl.png
