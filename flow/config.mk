@@ -16,9 +16,9 @@ export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.60
 
 # CORNERS
-# The flow repairs at both ends. Cold is the slower end of ss at 1.60 V, where
-# the routed block had 0.2 ns less setup slack than at 100 C. ff at 1.95 V is the
-# kit's fastest, and -40 C gave it less hold slack than 100 C.
+# The flow repairs at both ends. At 1.60 V the cold ss library is slower than
+# the hot one, and cold ff at 1.95 V left the least hold slack of the ff
+# libraries tried.
 SC_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 export CORNERS        = slow fast

@@ -22,7 +22,7 @@ Every output bit (cf_short, sig_sum, rd_sum, cmp_en, busy, drdy, ovr, dout[7:0])
 | A 30 ns RST_N pulse during integration and a 3-cycle pulse during rundown | none | 4 |
 | PD alone at power-up, then an RST_N pulse | none | 3 |
 
-The run of `make reset-test` on this branch gave `unknown_outputs = 0` (RTL, Icarus 13). No fix of the RTL was needed.
+The run of `signoff sim signoff/coqslope.toml reset` on this branch gave `unknown_outputs = 0` (RTL in Icarus 13), so the RTL needed no fix.
 
 A power-up with PD alone is not a reset, and the test only reports it. Every switch drive and strobe is defined as soon as PD is asserted, because PD presets the synchronizer. DOUT and OVR are cleared by RST_N alone, so they stay unknown under PD and through wake-up, and become defined when frame 0 loads them on the 449th edge after PD is released. A host must therefore pulse RST_N once after power-up if it reads DOUT before the first DRDY.
 
@@ -32,8 +32,8 @@ A power-up with PD alone is not a reset, and the test only reports it. Every swi
 
 | Corner | Library | Covers |
 |---|---|---|
-| slow | ss, 1.60 V, 100 C | slower than ss at 1.62 V and 85 C |
-| fast | ff, 1.95 V, -40 C | the fastest library of the kit at the top of the range |
+| slow | ss, 1.60 V, -40 C | the slow end of the range, 20 mV below it. At 1.60 V the cold library is slower than the 100 C one (0.22 ns less setup slack on an earlier route of the block) |
+| fast | ff, 1.95 V, -40 C | the fast end of the range, 30 mV below its top. It gave less hold slack than ff at 1.95 V and 100 C, or at 1.76 V and -40 C, on the same earlier route |
 
 The final timing reads the flow's netlist and its OpenRCX parasitics, the SDC below and one library per session, with propagated clocks. The parasitics come from the platform's single set of extraction rules, so the slow corner is not timed with maximum RC nor the fast corner with minimum RC. The script exits non-zero when a flow step fails or a report or figure is missing. It prints the detailed router's last violation count and the worst setup and hold slack over both corners.
 
@@ -58,10 +58,10 @@ From `signoff sim signoff/coqslope.toml flow` on this branch (routed layout, Ope
 | Figure | slow | fast | Row |
 |---|---|---|---|
 | Route violations (detailed router, final route) | 0 | | 0 |
-| Setup slack | 17.536 ns | 19.203 ns | at least 0 |
-| Hold slack | 0.621 ns | 0.167 ns | at least 0 |
+| Setup slack | 17.245 ns | 19.177 ns | at least 0 |
+| Hold slack | 0.226 ns | 0.138 ns | at least 0 |
 
-The worst setup path runs from DEC through the count logic. The worst hold path is the second stage of the power-down synchronizer at the fast corner. The block has 291 standard cells including 72 tap cells, 2477 um^2 of cell area and a die of 6147 um^2 (about 78 um square). The flow and both timing runs take about two minutes.
+The worst setup path runs from DEC through the count logic into SIG_SUM's register. The worst hold check is the removal of a state register's clear, which comes from the power-down synchronizer, at the fast corner. The block has 291 standard cells including 72 tap cells, 2455 um^2 of cell area and a die of 6147 um^2 (about 78 um square). The flow and both timing runs took 127 s.
 
 ## Planted fault
 
