@@ -124,3 +124,31 @@ PLOT_FIGURES ?= rin,wake,model
 
 plots:
 	python3 -m coqslope.plots $(PLOT_DIR) --figures $(PLOT_FIGURES) $(if $(PLOT_COMMIT),--commit $(PLOT_COMMIT))
+
+# RESET TEST
+# Icarus runs every reset sequence on its own copy of the RTL, and only the
+# figure goes to stdout.
+RESET := $(LOGIC)/reset
+
+.PHONY: reset-test
+
+$(RESET)/reset_test.vvp: rtl/coqslope_ctrl.sv tb/reset_test.sv
+	rm -rf $(RESET)
+	mkdir -p $(RESET)
+	iverilog -g2012 -Wall -s reset_test -o $@ rtl/coqslope_ctrl.sv tb/reset_test.sv \
+		> $(RESET)/build.log 2>&1 || { cat $(RESET)/build.log >&2; exit 1; }
+
+reset-test: $(RESET)/reset_test.vvp
+	vvp -n $< > $(RESET)/run.log
+	grep '^unknown_outputs = ' $(RESET)/run.log
+
+# LOGIC FLOW
+# The stock OpenROAD flow on two cores, then OpenSTA at each corner. Results,
+# logs and reports stay under build/flow.
+.PHONY: flow flow-image
+
+flow:
+	flow/run.sh
+
+flow-image:
+	$(PYTHON_EXE) flow/image.py build/flow/results/sky130hd/coqslope_ctrl/base/6_final.gds doc/layout_ctrl.png
