@@ -38,6 +38,7 @@ DECKS = [
     ("comp_noise", "bench/model/comp_noise.spice", ["comp_gain", "comp_delay_ns"], {}),
 ]
 CONVERSION = ("conv", "bench/conv.spice", [], {"iin": "5u"})
+SPECTRA = {"noise_path": ["onoise", "inoise"], "noise_rundown": ["onoise"], "comp_noise": ["onoise"]}
 
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
@@ -143,14 +144,13 @@ def parameters_from(figures, sweep):
     steps = (inject["step_start_mv"] + inject["step_rundown_mv"]) * 1e-3
     return model.Parameters(
         gain=gain,
-        offset=offset,
-        rundown=figures["rundown_ratio"]["ird_ua"] * 1e-6,
+        offset=offset,  # i(vsum), + into SUM
+        rundown=figures["rundown_ratio"]["ird_ua"] * 1e-6,  # -i(vsum), + out of SUM
         cf=cf,
-        vreset=figures["opamp_offset"]["vos_reset_mv"] * 1e-3,
-        vth=figures["comp_threshold"]["vth_mv"] * 1e-3,
-        # A step up of OUT is charge taken out of SUM.
-        injection=-cf * steps,
-        delay=figures["comp_noise"]["comp_delay_ns"] * 1e-9,
+        vreset=figures["opamp_offset"]["vos_reset_mv"] * 1e-3,  # + OUT above VCM
+        vth=figures["comp_threshold"]["vth_mv"] * 1e-3,  # + trip above VCM
+        injection=-cf * steps,  # a step up of OUT is charge taken out of SUM
+        delay=figures["comp_noise"]["comp_delay_ns"] * 1e-9,  # phase lag, + late
         bend_iin=iin,
         bend=bend,
     )
@@ -210,8 +210,8 @@ def main():
         iin, columns = read_wrdata(run / "path_sweep.txt", ["isum"])
         sweep_data = (iin, columns["isum"])
         spectra = {}
-        for name in ("noise_path", "noise_rundown", "comp_noise"):
-            freq, columns = read_wrdata(run / f"{name}.txt", ["onoise"] if name != "noise_path" else ["onoise", "inoise"])
+        for name, vectors in SPECTRA.items():
+            freq, columns = read_wrdata(run / f"{name}.txt", vectors)
             spectra[name] = (freq, columns["onoise"])
         params = parameters_from(figures, sweep_data)
     except ValueError as error:

@@ -66,7 +66,7 @@ The plan of the macro was reviewed before any circuit was drawn. Reviewers who h
      - A model swept over exactly 0 to 10 uA cannot find the edges of codes 0 and 255 and reports missing codes.
      - moderate
      - The model sweeps -0.2 to 10.3 uA, and 10 uA reads 255 with OVR.
-     - model (pending)
+     - model, which prints the first and last codes reached and counts a code that no input in the sweep reaches as missing
    * - R12
      - The plan took a gm/Id for M1 above the weak-inversion limit.
      - moderate
@@ -218,8 +218,8 @@ The first chain, converting on transistors at tt, ss_cold and ff_hot with ocb2 a
    * - D6
      - The path bench printed gain and offset at SUM, and a comparator offset taken with stiff inputs would miss the kick residue, the reset level and the steering charge, 0.5 to 0.9 code together against the model's 1-code agreement.
      - moderate
-     - Each block bench prints its figure in codes at 5 uA in the terms of the charge at SUM, the threshold and the reset level are measured in the integrator, and their units and signs are tabled in the mismatch note. The charge of reset and steering as output steps, and the model's charge balance, wait for the model.
-     - model_agree at the five corners, listed in ``signoff/pending`` until the model is built
+     - Each block bench prints its figure in codes at 5 uA in the terms of the charge at SUM, the threshold and the reset level are measured in the integrator, and their units and signs are tabled in the mismatch note. The model's charge balance takes the charge of reset and steering as steps of OUT at their edges (``model_inject``).
+     - model_agree at the five corners
 
 Mismatch change
 ---------------
@@ -258,8 +258,8 @@ For mismatch, the reference diode and the rundown sink became strings of stacked
    * - M5
      - The preamplifier's time constant of about 10 ns lags the rundown slope of 31 mV/us by about 0.3 mV (0.1 code), which the threshold bench's slow ramp does not see.
      - remark
-     - To be carried by the model as a fixed offset.
-     - model (pending)
+     - The model carries it as a decision lag, the preamplifier's phase lag at 1 MHz, 0.09 to 0.14 code.
+     - model
    * - M6
      - A unit on NB without a cascode carries 1.235 to 1.300 uA over the corners, while the bias block's comment gave 1.5 %.
      - remark

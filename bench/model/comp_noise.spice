@@ -37,6 +37,7 @@ cwdump DUMP 0 50f
 
 .options sparse
 .control
+set num_threads=1
 
 * GAIN AND DELAY
 * The delay is the phase lag at 1 MHz, well below the preamplifier's pole.

@@ -13,6 +13,7 @@ cel IIN hold 50p
 hsense isense 0 vsum 1
 
 .control
+set num_threads=1
 noise v(isense) iel dec 20 1 100Meg
 setplot noise1
 wrdata noise_path.txt onoise_spectrum inoise_spectrum

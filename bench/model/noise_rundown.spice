@@ -31,6 +31,7 @@ hsense isense 0 vsum 1
 
 .options sparse
 .control
+set num_threads=1
 noise v(isense) iref dec 20 1 100Meg
 setplot noise1
 wrdata noise_rundown.txt onoise_spectrum

@@ -5,6 +5,7 @@ xr n 0 0 sky130_fd_pr__res_high_po w=0.35 l=30
 
 .options sparse
 .control
+set num_threads=1
 ac lin 1 1k 1k
 let magnitude = mag(v(n))
 let res_ohm = magnitude

@@ -179,3 +179,7 @@ The project holds the code's sigma at 5 uA to 1.2 codes over 30 samples (`make m
 - M2/M3 at 1.5 times the area (42.9/10.55, ocb2 redrawn, SIGNOFF PASS on its own configuration) kept 52.3 degrees on the extracted ocb2 and lowered the path's sigma by 11 % on the schematic (0.865 against 0.970 codes on the same 8 samples, `path_dc` with `runs/mismatch.toml`). On the extracted ocb2 and mirror4 the path read 1.42 codes over 9 samples, against 0.865 on the schematic over 8. The change was not kept, because it cannot bring the conversion to 1.2 codes and costs 7 degrees of margin.
 
 The extracted path reads about half as much again as the schematic, which the schematic budget of the mismatch note does not hold, and its cause is not known yet. The next steps are the path's sigma over 30 extracted samples with its split by device group, then the finger widths of the drawn matched devices, and chopping of M2/M3 with rotation of the 4:1 units, which is a change of architecture and needs its own review.
+
+## Model benches: noise runs without an input
+
+The first noise decks of the model stopped before any analysis, because ngspice's `.noise` needs its input source to carry an AC value, and the electrode and reference sources had none. Both now carry `ac 1`. The resistor noise check read its resistance with a measure at 1 kHz on a one-point AC sweep, which ngspice reported as out of interval, so it now reads that point directly.

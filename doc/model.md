@@ -1,0 +1,98 @@
+# Converter model
+
+The model in `coqslope/model.py` is the charge balance of one frame. Every current is referred to SUM and every voltage to OUT against VCM, because that is where the integrator sums them. The signal integrates for 128 cycles, and the rundown then runs for
+
+    x = (g Iin + b(Iin) + Ioff) 128 / Ird + (Vth - Vreset) Cf / (Ird Tclk) + Qinj / (Ird Tclk) + td / Tclk
+
+clock periods before OUT reaches the comparator's trip level. g and Ioff are the path's gain and offset at SUM, b is the path's bend, and one count is Ird Tclk / Cf at OUT (3.125 mV nominal). Cf and Tclk cancel in the signal term, but not in the level and charge terms, so Cf is measured at each corner.
+
+The logic turns x into a count as follows. The rising edge that starts RUNDOWN also enables the comparator clock, so decision k is evaluated on the falling edge (k - 1/2) periods into the rundown and sampled on the next rising edge. The count is the number of decisions before the first one that finds OUT above the trip level, which gives
+
+    N = ceil(x - 1/2), held between 0 and 256
+
+so x rounds to the nearest count, and an exact half rounds down. A count of 256 gives code 255 with OVR, and an output already above the trip level at the first decision gives 0.
+
+## Parameters
+
+Each parameter comes from a block bench at the model's own corner, with ocb2 and mirror4 as their extracted layouts. The benches of the mismatch note are reused as they are, and the model's own decks are in `bench/model/`, named by their title lines.
+
+| Parameter | Unit | Bench | Sign |
+|---|---|---|---|
+| g | A/A | `path_dc.gain` | SUM current per input current |
+| Ioff | nA | `path_dc.offset_na` | + into SUM, reads high |
+| b(Iin) | nA | `model_path_sweep` | SUM current off the line through its own points at 0 and 10 uA, -0.3 to 10.4 uA |
+| Ird | uA | `rundown_ratio.ird_ua` | + out of SUM |
+| Cf | pF | `model_cf` | 1.25 uA into SUM for 128 cycles, against the slope of OUT |
+| Vreset | mV | `opamp_offset.vos_reset_mv` | + OUT above VCM while Cf is shorted, reads low |
+| Vth | mV | `comp_threshold.vth_mv` | + trip level above VCM, reads high |
+| Qinj | fC | `model_inject` | + into SUM, reads high |
+| td | ns | `model_comp_noise` | + decision behind its edge, reads high |
+| Tclk | ns | bench clock | 100 ns |
+
+Note that path_dc prints its offset at SUM, so Ioff is not divided by the gain again. The sweep for the bend is checked against path_dc at 0 and 10 uA, and the bench stops if they disagree.
+
+`model_inject` runs the chain without the logic and with no input, and drives the reset, signal and rundown switches through the chain's kit cells at the edges of a shortened frame. Qinj is -Cf times the sum of two steps of OUT, each taken between straight lines fitted to OUT on either side of an edge:
+
+- at the edge where reset opens and the signal goes to SUM,
+- at the edge where the signal goes to DUMP and the rundown to SUM.
+
+The second step also holds the rundown's late start behind its drive.
+
+The comparator's threshold bench uses a slow ramp, about a twentieth of the rundown's slope. Its preamplifier lags OUT by a time constant, so on the rundown's ramp it trips later by td / Tclk counts. We take td as the phase lag of the preamplifier at 1 MHz from an AC run of `model_comp_noise`. That run does not cover the latch's own resolution time, so td is an estimate.
+
+## Linearity
+
+The model is swept over 2^20 input currents from -0.2 to 10.3 uA, 10 pA apart. Code k's transition is the first input that reads k or more. INL is taken at each transition against the line through the first and last ones, and DNL from each code's width against that line's LSB. INL is positive where the transfer reads high. A code that no input in the sweep reaches is missing, and that includes codes 0 and 255 at either end.
+
+## Noise
+
+ngspice's devices are silent in transient, so the noise figure is an estimate from `.noise` runs at the model's corner, without KLU and on one thread. It has three parts:
+
+- The current noise at SUM of ocb2, mirror4 and the cancel sink, with SUM held at VCM and 5 uA in (`model_noise_path`, read through a 1 ohm current-controlled source). Its charge variance over the integration window T = 128 Tclk is the integral of S(f) T^2 sinc^2(f T) from 1 Hz, so flicker noise counts.
+- The rundown sink's current noise (`model_noise_rundown`) through a window of the same length, the rundown's length at mid-scale.
+- The comparator's input-referred noise, from the output noise of its preamplifier over its gain (`model_comp_noise`, integrator in reset and comparator in precharge). This includes the op-amp's noise at OUT and the VCM divider's. The latch itself is not included.
+
+The charges are divided by the charge of one count (Ird Tclk), the comparator's voltage by one count at OUT, and the three are summed in power. Correlation through the shared bias is ignored.
+
+The kit's res_high_po makes noise in `.noise`. In the model bench at tt, a 30.8 kohm res_high_po reads 22.60 nV/sqrt(Hz) at 27 C against 22.60 nV/sqrt(Hz) for 4kTR, and the model bench checks this ratio at every corner and stops outside 0.9 to 1.1. It shows thermal noise only, with no excess noise.
+
+## Results
+
+Each column is one run of `signoff sim signoff/coqslope.toml model --corner CORNER`, with the model's parameters from block benches on the extracted ocb2 and mirror4 and the other blocks as schematics. The transistor code is one conversion at 5 uA (`bench/conv.spice`) in the same run.
+
+| Figure | Limit | tt | ss_cold | ff_hot | ss_cold_hv | ff_hot_lv |
+|---|---|---|---|---|---|---|
+| INL, endpoint fit (LSB) | 0.5 | 0.084 | 0.099 | 0.036 | 0.079 | 0.091 |
+| DNL (LSB) | 0.5 | 0.002 | 0.002 | 0.001 | 0.002 | 0.002 |
+| Missing codes | 0 | 0 | 0 | 0 | 0 | 0 |
+| Model code at 5 uA | | 128 | 127 | 129 | 127 | 129 |
+| Transistor code at 5 uA | | 128 | 127 | 129 | 127 | 129 |
+| Mid-scale difference (codes) | 1 | 0 | 0 | 0 | 0 | 0 |
+| Noise estimate (LSB rms) | 0.25, stretch | 0.073 | 0.068 | 0.076 | 0.058 | 0.090 |
+| CPU time of the run (minutes) | | 14.5 | 10.4 | 11.6 | 11.3 | 12.2 |
+
+The rundown at 5 uA in counts, term by term:
+
+| Term | tt | ss_cold | ff_hot | ss_cold_hv | ff_hot_lv |
+|---|---|---|---|---|---|
+| g Iin 128 / Ird | 127.841 | 127.797 | 127.804 | 127.807 | 127.722 |
+| Bend | 0.086 | 0.101 | 0.034 | 0.080 | 0.089 |
+| Offset | -0.600 | -1.614 | 1.139 | -1.369 | 1.032 |
+| Levels (Vth - Vreset) | -0.065 | -0.026 | -0.029 | 0.015 | -0.190 |
+| Injected charge | 0.239 | 0.201 | 0.264 | 0.158 | 0.311 |
+| Decision lag | 0.115 | 0.124 | 0.105 | 0.093 | 0.140 |
+| x | 127.616 | 126.582 | 129.317 | 126.784 | 129.104 |
+
+The noise splits into 0.030 to 0.031 LSB from the front end, 0.012 LSB from the rundown and 0.048 to 0.084 LSB from the comparator, which leads at every corner.
+
+## Planted fault
+
+The fault `tests/faults/mirror4_cascode_diode_short.patch` draws mirror4's cascode gate diode (xmpcd) 1 um long in place of 4 um, and `make layout` redraws the block. The cascode gate then sits higher and leaves the 4:1 units too little Vsd near full scale, so the path bends. On a patched copy of the project, with ocb2 and mirror4 extracted from its layouts:
+
+| Run | Corner | Figure |
+|---|---|---|
+| `signoff sim signoff/coqslope.toml model` | tt | INL 0.832 LSB, row inl_model missed; model and transistors both read 127 at 5 uA |
+| `signoff sim signoff/coqslope.toml path_dc` | ss_cold | path INL 0.561 % FS (1.44 LSB) |
+| `signoff sim signoff/coqslope.toml path_dc` | ff_hot_lv | path INL 0.320 % FS (0.82 LSB) |
+
+The model bench with the fault was run at tt only. The path INL at ss_cold and ff_hot_lv implies a model INL near 1.4 and 0.8 LSB there. The fault also fails the current-path INL rows.
