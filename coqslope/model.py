@@ -58,7 +58,7 @@ PARAMETER_TABLE = [
     ("gain", "A/A", 1.0, "path_dc", "SUM current per input current"),
     ("offset", "nA", 1e9, "path_dc", "+ into SUM, reads high"),
     ("rundown", "uA", 1e6, "rundown_ratio", "+ out of SUM, a larger value reads low"),
-    ("cf", "pF", 1e12, "model_cf", "a larger value reads the offset terms larger"),
+    ("cf", "pF", 1e12, "model_cf", "scales the level and charge terms"),
     ("vreset", "mV", 1e3, "opamp_offset", "+ OUT above VCM, reads low"),
     ("vth", "mV", 1e3, "comp_threshold", "+ trip above VCM, reads high"),
     ("injection", "fC", 1e15, "model_inject", "+ into SUM (OUT steps down), reads high"),

@@ -95,4 +95,4 @@ The fault `tests/faults/mirror4_cascode_diode_short.patch` draws mirror4's casco
 | `signoff sim signoff/coqslope.toml path_dc` | ss_cold | path INL 0.561 % FS (1.44 LSB) |
 | `signoff sim signoff/coqslope.toml path_dc` | ff_hot_lv | path INL 0.320 % FS (0.82 LSB) |
 
-The model bench with the fault was run at tt only. The path INL at ss_cold and ff_hot_lv implies a model INL near 1.4 and 0.8 LSB there. The fault also fails the current-path INL rows.
+The model bench with the fault was run at tt only. The path INL at ss_cold and ff_hot_lv implies a model INL near 1.4 and 0.8 LSB there. The fault also fails the current-path INL rows. Because a fault reruns its row at every corner, this one costs five model runs in CI, about 60 CPU-minutes, most of it in the transistor conversions.
