@@ -87,7 +87,7 @@ The noise splits into 0.030 to 0.031 LSB from the front end, 0.012 LSB from the 
 
 ## Planted fault
 
-The fault `tests/faults/mirror4_cascode_diode_short.patch` draws mirror4's cascode gate diode (xmpcd) 1 um long in place of 4 um, and `make layout` redraws the block. The cascode gate then sits higher and leaves the 4:1 units too little Vsd near full scale, so the path bends. On a patched copy of the project, with ocb2 and mirror4 extracted from its layouts:
+The fault `tests/faults/mirror4_cascode_diode_short.patch` sizes mirror4's cascode gate diode (xmpcd) 1 um long in place of 4 um, in the schematic and in the layout script alike, so LVS still matches, and `make layout` redraws the block. The cascode gate then sits higher and leaves the 4:1 units too little Vsd near full scale, so the path bends. On a patched copy of the project, with ocb2 and mirror4 extracted from its layouts (these runs had the drawing patched, and the schematic line was added to the patch afterwards, which the extracted chain does not read):
 
 | Run | Corner | Figure |
 |---|---|---|
