@@ -167,6 +167,17 @@ def linearity(iin, code):
 # NOISE
 
 
+def spectrum_arrays(freq, density):
+    """A .noise spectrum as two checked arrays of equal length."""
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freq.ndim != 1 or freq.shape != density.shape or freq.size < 2:
+        raise ValueError("noise needs matching one-dimensional frequency and density arrays")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))):
+        raise ValueError("noise spectrum has non-finite values")
+    return freq, density
+
+
 def window_charge_variance(freq, density, window, f_low=1.0):
     """Variance of the charge that a current noise of one-sided density `density`
     (A/sqrt(Hz) at `freq`) puts through a rectangular window of `window` seconds.
@@ -174,12 +185,7 @@ def window_charge_variance(freq, density, window, f_low=1.0):
     The window's response is window * sinc(f window). The density is interpolated
     log-log between the .noise points and integrated from f_low to the last point.
     """
-    freq = np.asarray(freq, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if freq.ndim != 1 or freq.shape != density.shape or freq.size < 2:
-        raise ValueError("noise needs matching one-dimensional frequency and density arrays")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))):
-        raise ValueError("noise spectrum has non-finite values")
+    freq, density = spectrum_arrays(freq, density)
     if not np.all(np.diff(freq) > 0) or freq[0] <= 0:
         raise ValueError("noise frequencies must be positive and increasing")
     if np.any(density <= 0):
@@ -198,12 +204,7 @@ def window_charge_variance(freq, density, window, f_low=1.0):
 
 def sampled_voltage_variance(freq, density, gain):
     """Input-referred variance of a voltage noise at an amplifier's output."""
-    freq = np.asarray(freq, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if freq.ndim != 1 or freq.shape != density.shape or freq.size < 2:
-        raise ValueError("noise needs matching one-dimensional frequency and density arrays")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))):
-        raise ValueError("noise spectrum has non-finite values")
+    freq, density = spectrum_arrays(freq, density)
     if not gain > 0:
         raise ValueError("amplifier gain must be positive")
     return float(np.trapezoid(density**2, freq)) / gain**2
