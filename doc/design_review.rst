@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed before any circuit was drawn. Reviewers who had no part in the plan were given the requirements and the plan, worked concrete cases through it, and reported the faults that they could show. A second reading of the plan against the requirements added cases P1 and P2. The table keeps each fault, its fix and the bench or run that covers it. Where a cover is not built yet, it is listed in ``signoff/pending``.
+The plan of the macro was reviewed before any circuit was drawn. Reviewers who had no part in the plan were given the requirements and the plan, worked concrete cases through it, and reported the faults that they could show. A second reading of the plan against the requirements added cases P1 and P2, and building the model added P3. The table keeps each fault, its fix and the bench or run that covers it. Where a cover is not built yet, it is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -87,6 +87,11 @@ The plan of the macro was reviewed before any circuit was drawn. Reviewers who h
      - moderate
      - fe_rin, path_dc and ocb_loop also run at VHOLD of 0.30 and 0.45 V at every corner with the same limits, as rows of the project's own configuration.
      - rows rin_vhold, inl_path_vhold, ocb_pm_vhold
+   * - P3
+     - The plan's model computed the code as round((Iin + Ioff) g 32 / Ird + (Vos_op - Vos_comp) / 3.125 mV). At 5 uA that reads 32 and not 128, it scales an offset already taken at SUM by g a second time, and it gives the levels the wrong sign (a reset level above VCM reads low and a trip level above VCM reads high).
+     - moderate
+     - The model's charge balance takes 128 cycles, the offset at SUM as it is, and (Vth - Vreset) Cf / (Ird Tclk), with the sign of every parameter tabled in the model note. This was found while the model was built, not by a reviewer.
+     - tests/test_model.py (a hand-worked count at 5 uA, signs in both directions), model_agree at the five corners
 
 Front-end change
 ----------------

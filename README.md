@@ -27,10 +27,12 @@ At exactly 10 uA the ideal rundown ends on the 256th count, so full scale sits a
 - Bias current I = 3 uA in the front end, cancelled at SUM by a stacked sink of I/4
 - Power-down VDDA current of 109 nA at 85 C and the fast corner (118 nA at the worst crossing), with the front end's node B held near its working level so that the first frame after release is right
 - ocb2 and mirror4 drawn by klayout.db scripts, in common centroid with dummies and guard rings, and simulated as their extracted netlists in every row of the chain
+- A converter model whose parameters come from block benches at each corner, within 0.1 LSB of INL and agreeing with the transistor conversion at mid-scale at every corner
+- Control logic placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd, with positive slack at the slow and fast corners
 
 ## Results
 
-Every figure below is from the CI run of commit 7b396c9 (`.ci/run` in a fresh clone, `signoff run signoff/coqslope.toml`), with ocb2 and mirror4 simulated as their extracted netlists and the other blocks as schematics with estimated wire loads. The control logic is co-simulated. The five corners are those of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 85 C, low R and C), ss_cold_hv (ss, 1.98 V, -40 C, low R and C) and ff_hot_lv (ff, 1.62 V, 85 C, high R and C). Each figure is the worst over the inputs that the row sweeps, and the front-end figures are also the worst over VHOLD of 0.30, 0.35 and 0.45 V.
+Every figure below is from the CI run of commit 8c4bf1c (`.ci/run` in a fresh clone with an empty HOME, `signoff run` on each configuration, all three ending SIGNOFF PASS), with ocb2 and mirror4 simulated as their extracted netlists and the other blocks as schematics with estimated wire loads. The control logic is co-simulated. The five corners are those of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 85 C, low R and C), ss_cold_hv (ss, 1.98 V, -40 C, low R and C) and ff_hot_lv (ff, 1.62 V, 85 C, high R and C). Each figure is the worst over the inputs that the row sweeps, and the front-end figures are also the worst over VHOLD of 0.30, 0.35 and 0.45 V.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_hv | ff_hot_lv |
 |---|---|---|---|---|---|---|
@@ -42,13 +44,41 @@ Every figure below is from the CI run of commit 7b396c9 (`.ci/run` in a fresh cl
 | Current-path INL, endpoint fit | 0.1 % FS | 0.047 % | 0.049 % | 0.032 % | 0.040 % | 0.059 % |
 | Front-end loop phase margin, lower of the breaks at d and g2 | 45 deg (50 deg design margin) | 65.9 deg | 67.5 deg | 60.4 deg | 60.4 deg | 62.2 deg |
 | Integrator op-amp phase margin | 60 deg | 72.8 deg | 84.2 deg | 63.5 deg | 70.1 deg | 76.5 deg |
-| Active VDDA current at 5 uA | 450 uA | 278 uA | | | | |
+| Active VDDA current over a frame, worst of 2.5, 5 and 9 uA | 450 uA | 287 uA | | | | |
 | Power-down VDDA current, hold pin excluded | 200 nA | | | 109 nA | | |
-| Logic bench failures | 0 | 0 | | | | |
 
 The design margins are rows of the project's own (`rin_margin` and `ocb_pm_margin`, and the hold-pin rows `rin_vhold` and `ocb_pm_vhold` carry the same bars), because drawing the other blocks can only add capacitance at the front end's nodes. The 2.5 uA wake-up row is also the project's own. Most of the power-down current holds the front end's node B just below its working level, so that the first frame after release is right.
 
-The converter model (with its noise estimate), the Icarus reset test, the OpenROAD flow of the logic, two planted faults and the datasheet are not built yet. `signoff/pending` lists every row that they bear, the planted faults and the figures not met yet, and `signoff run signoff/coqslope.toml` ends SIGNOFF OPEN until they are done.
+The model rows come from the `model` bench, which simulates the block benches at each corner, computes the model's transfer from them and runs one transistor conversion at 5 uA beside it (`doc/model.md`):
+
+| Row | Limit | tt | ss_cold | ff_hot | ss_cold_hv | ff_hot_lv |
+|---|---|---|---|---|---|---|
+| INL, endpoint fit (model) | 0.5 LSB | 0.084 | 0.099 | 0.036 | 0.079 | 0.091 |
+| DNL (model) | 0.5 LSB | 0.002 | 0.002 | 0.001 | 0.002 | 0.002 |
+| Missing codes (model) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Model against the transistor conversion at 5 uA (model code, transistor code) | 1 code | 0 (128, 128) | 0 (127, 127) | 0 (129, 129) | 0 (127, 127) | 0 (129, 129) |
+| Input-referred noise, estimate from .noise (model, stretch) | 0.25 LSB rms | 0.073 | 0.068 | 0.076 | 0.058 | 0.090 |
+
+The control logic has its own rows, run once because no process corner bears on them (`doc/logic.md`):
+
+| Row | Limit | Figure |
+|---|---|---|
+| Logic bench failures | 0 | 0 |
+| Outputs unknown after reset in Icarus | 0 | 0 (15 output bits over nine reset sequences) |
+| Routing violations of the stock OpenROAD flow | 0 | 0 |
+| Worst setup slack, slow and fast corners, 5 % derate | 0 ns | 17.245 ns (slow corner, ss, 1.60 V, -40 C; 19.177 ns at the fast corner) |
+| Worst hold slack, slow and fast corners, 5 % derate | 0 ns | 0.138 ns (fast corner, ff, 1.95 V, -40 C; 0.226 ns at the slow corner) |
+
+Four planted faults, each a patch applied by signoff to a copy of the project, must be caught:
+
+| Fault | Kind | Caught by |
+|---|---|---|
+| The DUMP divider without its power-down footer (`dump_divider_without_footer.patch`) | circuit | `ipd`, 23.8 uA at ff_hot |
+| mirror4's cascode gate diode 1 um long in place of 4 um, in the schematic and the drawing (`mirror4_cascode_diode_short.patch`) | circuit, moves a model figure | `inl_model`, 0.62 to 1.44 LSB at the five corners |
+| ocb2's Cc drawn with its plates swapped (`ocb2_cc_plates_swapped.patch`) | layout | LVS of `signoff/ocb2.toml` |
+| OVR loaded from bit 7 of the rundown count in place of bit 8 (`ovr_from_bit7.patch`) | logic | `logic_bench`, 982 failures |
+
+The datasheet (`doc/datasheet.md`) gives every row at each corner with the run that made it, the areas, and the curves of input resistance, code error, linearity and wake-up.
 
 ## Pins
 
@@ -102,15 +132,15 @@ The areas, wiring and rows are from the same CI run (`signoff run signoff/ocb2.t
 
 ## Use
 
-`make sim` runs one conversion at 5 uA at the typical corner and prints its code. `make check` is what CI runs: it builds the co-simulation library, runs the measurement tests, draws the layouts and runs `signoff run` on every configuration in `signoff/`, each to its end, and fails if any did.
+`make sim` runs one conversion at 5 uA at the typical corner and prints its code. `make check` is what CI runs: it builds the co-simulation library, runs the measurement tests, draws the layouts and runs `signoff run` on every configuration in `signoff/`, each to its end, and fails if any did. `make reset-test` and `make flow` run the reset test and the logic flow alone, and `make plots` draws the datasheet's curves from the output of `signoff run signoff/coqslope.toml`.
 
-A whole `.ci/run` from a fresh clone of commit 7b396c9, with an empty HOME, took 59 minutes on 8 cores (403 CPU-minutes), with two other simulations sharing the machine for its first ten minutes. From a fresh clone of commit e382dc7 on an otherwise idle machine it took 48 minutes (339 CPU-minutes). Both are over the 30 minutes aimed at. One conversion frame takes 5 to 10 minutes on one thread with ocb2 and mirror4 extracted, and the 25 conversions and 10 wake-up runs set the time.
+A whole `.ci/run` from a fresh clone of commit 8c4bf1c, with an empty HOME, took 81 minutes on 8 cores of an otherwise idle machine, against the 30 minutes aimed at. The spec check took 56 minutes, because a conversion frame takes 5 to 14 minutes on one thread with ocb2 and mirror4 extracted, and the 25 conversions, 10 wake-up runs and 5 model runs (10 to 14 CPU-minutes each) set the time. The planted faults took another 25 minutes, nearly all of it the mirror4 fault, which reruns the model bench at the five corners on the 2 cores that signoff gives a fault run. The block configurations of mirror4 and ocb2 took under a minute each.
 
 Runs too long for CI are make targets whose logs under `runs/` are the record, misses included: `make mismatch` and `make crossings` (above), and at every corner `make wake3` (a third frame after power-down), `make overrange` (a 10.5 uA frame followed by a 5 uA frame) and `make clock_stopped` (power-down with CLK stopped). The last three were run on the design before the mismatch resize (schematic), where the first frame after power-down matched the third at every corner, the 5 uA frame after an over-range frame was within 1 code of ideal, and the first frame after a power-down through a stopped clock matched the next. They have not been run on the present design.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this design flow, which runs ngspice, KLayout, Magic and netgen for the checks that it makes. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45 with XSPICE and d_cosim, Verilator 5, the sky130A PDK under `PDK_ROOT`, GNU make, a C++ compiler and Python 3 with NumPy, pytest and the klayout package (`.ci/run` installs the Python packages into `build/venv`). The layout scripts run with `PYTHON_EXE`, which defaults to `python3`.
+The project needs `signoff`, the sign-off command of this design flow, which runs ngspice, KLayout, Magic and netgen for the checks that it makes. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45 with XSPICE and d_cosim, Verilator 5, the sky130A PDK under `PDK_ROOT`, GNU make, a C++ compiler, Icarus Verilog, Yosys, OpenROAD with the stock OpenROAD flow under `FLOW_HOME`, and Python 3 with NumPy, pytest, matplotlib and the klayout package (`.ci/run` installs Icarus from the distribution where it is missing, and the Python packages into `build/venv`). The layout scripts run with `PYTHON_EXE`, which defaults to `python3`.
 
 ## Layout of the repository
 
@@ -119,10 +149,11 @@ The project needs `signoff`, the sign-off command of this design flow, which run
 | spice/ | one analog block a file, and the top level `coqslope_core` |
 | layout/ | the klayout.db script of each drawn block, and the shared device helpers |
 | rtl/ | the control logic and its co-simulation wrapper |
-| tb/ | the self-checking logic bench |
-| bench/ | ngspice benches, and `bench/long/` for the runs outside CI |
-| coqslope/ | measurement code and the bench post-processing |
-| tests/ | tests of the measurement code, `cases/` for inputs written here, `faults/` for planted faults |
+| tb/ | the self-checking logic bench and the Icarus reset test |
+| flow/ | the settings, constraints and scripts of the logic's OpenROAD flow |
+| bench/ | ngspice benches, `bench/model/` for the model's own decks, and `bench/long/` for the runs outside CI |
+| coqslope/ | measurement code, the bench post-processing, the converter model and the datasheet's plot script |
+| tests/ | tests of the measurement code, the model and the plot script, `cases/` for inputs written here, `faults/` for planted faults |
 | signoff/ | the configurations, the copy of the locked limits and the pending list |
 | runs/ | the configurations and logs of the runs outside CI |
-| doc/ | the design review, design failures, mismatch and layout notes, and the PNG of each drawn block |
+| doc/ | the datasheet, the design review, design failures, the model, logic, mismatch and layout notes, and the PNGs |

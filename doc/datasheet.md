@@ -54,7 +54,7 @@ The benches model the electrode as 10 Mohm in parallel with 50 pF from IIN to th
 
 ## Results
 
-Every figure in the tables below comes from the CI run of commit e382dc7 (`.ci/run` in a fresh clone, which runs `signoff run` on each configuration in `signoff/`). In the macro's configuration the analog blocks are transistors. ocb2 and mirror4 are their extracted layouts, the other blocks are schematics with estimated wire loads, and the control logic is co-simulated from its RTL. We call this netlist "transistors, extracted front end" below. The table that signoff writes marks these rows "met on the schematic" because the configuration is of kind models, but the cells of every run hold ocb2 and mirror4 as extracted by Magic.
+Every figure in the tables below comes from the CI run of commit 8c4bf1c (`.ci/run` in a fresh clone with an empty HOME, which runs `signoff run` on each configuration in `signoff/`). In the macro's configuration the analog blocks are transistors. ocb2 and mirror4 are their extracted layouts, the other blocks are schematics with estimated wire loads, and the control logic is co-simulated from its RTL. We call this netlist "transistors, extracted front end" below. The table that signoff writes marks these rows "met on the schematic" because the configuration is of kind models, but the cells of every run hold ocb2 and mirror4 as extracted by Magic.
 
 The five corners are those of the specification's locked limits.
 
@@ -80,18 +80,18 @@ Each cell holds the worst figure at that corner over the inputs that the row swe
 | `wake` first frame 5 us after release against the settled code, 9 uA | at most 2 codes | 0 | 0 | 0 | 0 | 1 | 1 code, ff_hot_lv | transistors, extracted front end |
 | `ipd` power-down VDDA current, hold pin excluded | at most 200 nA | | | 109.2 | | | 109.2 nA, ff_hot | transistors, extracted front end |
 | `iact` active VDDA current over a frame, 2.5, 5 and 9 uA | at most 450 uA | 287.0 | | | | | 287.0 uA, 9 uA | transistors, extracted front end |
-| `inl_model` INL over the full range | at most 0.5 LSB | | | | | | not built in this run | model |
-| `dnl_model` DNL over the full range | at most 0.5 LSB | | | | | | not built in this run | model |
-| `missing_model` missing codes | 0 | | | | | | not built in this run | model |
-| `model_agree` model against transistors at mid-scale | at most 1 code | | | | | | not built in this run | model and transistors |
-| `noise_model` input-referred noise, stretch | at most 0.25 LSB rms | | | | | | not built in this run | model, from .noise |
+| `inl_model` INL over the full range | at most 0.5 LSB | 0.084 | 0.099 | 0.036 | 0.079 | 0.091 | 0.099 LSB, ss_cold | model, from block benches on the extracted front end |
+| `dnl_model` DNL over the full range | at most 0.5 LSB | 0.002 | 0.002 | 0.001 | 0.002 | 0.002 | 0.002 LSB, ff_hot_lv | model, from block benches on the extracted front end |
+| `missing_model` missing codes | 0 | 0 | 0 | 0 | 0 | 0 | 0 | model, from block benches on the extracted front end |
+| `model_agree` model against transistors at mid-scale | at most 1 code | 0 | 0 | 0 | 0 | 0 | 0 codes (128, 127, 129, 127, 129 by both) | model, and transistors with extracted front end |
+| `noise_model` input-referred noise, stretch | at most 0.25 LSB rms | 0.073 | 0.068 | 0.076 | 0.058 | 0.090 | 0.090 LSB rms, ff_hot_lv | model, estimate from .noise |
 | `logic_bench` failed checks of the self-checking logic bench | 0 | 0 | | | | | 0 | RTL |
-| `logic_reset` outputs unknown after reset in Icarus | 0 | | | | | | not built in this run | RTL |
-| `flow_route` routing violations of the control logic | 0 | | | | | | not built in this run | OpenROAD flow |
-| `flow_setup` setup slack, slow and fast corners, 5 % derate | at least 0 ns | | | | | | not built in this run | OpenROAD flow |
-| `flow_hold` hold slack, slow and fast corners, 5 % derate | at least 0 ns | | | | | | not built in this run | OpenROAD flow |
+| `logic_reset` outputs unknown after reset in Icarus | 0 | 0 | | | | | 0 | RTL in Icarus |
+| `flow_route` routing violations of the control logic | 0 | 0 | | | | | 0 | OpenROAD flow, routed |
+| `flow_setup` setup slack, slow and fast corners, 5 % derate | at least 0 ns | 17.245 | | | | | 17.245 ns, slow corner | OpenROAD flow, routed, OpenRCX parasitics |
+| `flow_hold` hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.138 | | | | | 0.138 ns, fast corner | OpenROAD flow, routed, OpenRCX parasitics |
 
-The rows marked "not built in this run" have no bench yet, and they stand in the pending list of the sign-off until the next CI run fills them in. The run therefore ends SIGNOFF OPEN.
+The model's rows are described in the model note, and the logic's rows in the logic note. The logic rows run once, in the tt column, because no process corner bears on the RTL, and the flow times its own slow corner (ss, 1.60 V, -40 C) and fast corner (ff, 1.95 V, -40 C). The noise row is a stretch row, an estimate from .noise because ngspice's devices are silent in transient. Every row of the specification is met, and `signoff run signoff/coqslope.toml` ends SIGNOFF PASS.
 
 ### Rows of the project's own
 
@@ -106,7 +106,18 @@ Drawing the other blocks can only add capacitance at the front end's nodes, so w
 | `inl_path_vhold` current-path INL, VHOLD 0.30 and 0.45 V | at most 0.1 % FS | 0.047 | 0.049 | 0.032 | 0.040 | 0.059 |
 | `wake_low` wake-up at 2.5 uA | at most 2 codes | 0 | 0 | 0 | 0 | 1 |
 
-The release-to-frame delay read by the wake benches is 4.97 us at every corner. The planted fault of the macro's configuration (the DUMP divider without its power-down footer) is caught by `ipd` at 23.8 uA.
+The release-to-frame delay read by the wake benches is 4.97 us at every corner.
+
+### Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, and each was caught in the same CI run.
+
+| Fault | Kind | Caught by |
+|---|---|---|
+| The DUMP divider without its power-down footer | circuit | `ipd`, 23.8 uA at ff_hot |
+| mirror4's cascode gate diode 1 um long in place of 4 um, in the schematic and the drawing | circuit, moves a model figure | `inl_model`, 0.62 to 1.44 LSB at the five corners |
+| ocb2's Cc drawn with its plates swapped | layout | LVS of the ocb2 configuration |
+| OVR loaded from bit 7 of the rundown count in place of bit 8 | logic | `logic_bench`, 982 failures |
 
 ### Drawn blocks alone
 
@@ -118,11 +129,11 @@ ocb2 and mirror4 each have a configuration of kind analog, which adds DRC in KLa
 | `inl_mirror4` 4:1 mirror INL, 3 to 13 uA drawn | at most 0.05 % FS | 0.0068 | 0.0167 at ss_cold, 0.0167 at ff_hot | extracted layout |
 | `offset_mirror4` SUM current with no signal | within 20 nA | -10.8 | -14.9 at ss_cold, -2.0 at ff_hot | extracted layout |
 
-The limits of these rows are the project's own. The planted fault of ocb2 (Cc's plates swapped) is caught by LVS.
+The limits of these rows are the project's own.
 
 ## Area
 
-ocb2 and mirror4 are drawn, and their areas are the `CELL.area_um2` figures of the CI run of commit e382dc7. The other blocks are not drawn yet, so their areas are estimates.
+ocb2 and mirror4 are drawn, and their areas are the `CELL.area_um2` figures of the CI run of commit 8c4bf1c. The other blocks are not drawn yet, so their areas are estimates.
 
 | Block | Area (um^2) | Basis |
 |---|---|---|
@@ -132,31 +143,36 @@ ocb2 and mirror4 are drawn, and their areas are the `CELL.area_um2` figures of t
 | integ | 27,700 | estimate, 549 um^2 of devices and 20,786 um^2 of MIM plates (Cf of 40 pF and Cc of 2 pF) |
 | rundown | 1,200 | estimate, 282 um^2 of devices |
 | strongarm | 1,200 | estimate, 291 um^2 of devices |
-| control logic and interface cells | 4,000 | estimate, 1,997 um^2 of standard cells |
-| Total of the blocks | 173,600 | 118,806 drawn and 54,800 estimated |
+| control logic | 6,147 | placed and routed by the stock OpenROAD flow (about 78 x 78 um, 291 cells with taps, 2,455 um^2 of cells) |
+| interface cells of the top level | 200 | estimate, 100 um^2 of buffers, inverters and the clock gate at 50 % utilization |
+| Total of the blocks | 175,900 | 118,806 drawn, 6,147 routed by the flow and 50,900 estimated |
 
 The estimates of the analog blocks are taken from their schematics. Device area is W x L + AD + AS of every MOSFET plus w x l of every res_high_po, and plate area is w x l of every cap_mim_m3_1. The two drawn blocks set the layout factors:
 
 - mirror4 has no capacitor, and its drawn area is 4.28 times its device area (8,339 um^2). This factor covers dummies, guard rings, taps and wiring.
 - ocb2 has 3,554 um^2 of devices and 55,597 um^2 of plates. With the device factor of 4.28, the rest of its drawn area is 1.22 times its plate area, which covers plate spacing and the met3 sheet.
 
-The control logic was synthesized with Yosys (`synth`, `dfflibmap` and `abc` onto the sky130_fd_sc_hd typical Liberty) to 196 cells and 1,897 um^2, of which 42 flip-flops take 1,059 um^2. The interface cells of the top level (buffers, inverters and the clock gate) add 100 um^2. We assume 50 % placement utilization. This is a first figure until the OpenROAD flow of the logic reports its own. The total does not include the wiring between blocks or any pad ring.
+The control logic's area is the die of the stock OpenROAD flow (`make flow`, core utilization 35 %), from the CI run named above. The interface cells of the top level (buffers, inverters and the clock gate) are 100 um^2 of standard cells, taken at 50 % utilization. The total does not include the wiring between blocks or any pad ring.
 
 ## Input resistance
 
 ![Input resistance against frequency](rin.png)
 
-The curves are |Zin| from IIN to the hold node at 0 and 10 uA at the five corners, from `signoff sim signoff/coqslope.toml fe_rin --corner CORNER --at iin=I` at commit d1a72a7 (transistors, extracted front end). That commit only adds the written curve to the fe_rin bench, and the ten runs printed the same worst figures as the CI run of commit e382dc7. The resistance is flat up to about 1 kHz, where the compensation capacitor takes over, and it is highest at zero input hot at the low supply.
+The curves are |Zin| from IIN to the hold node at 0 and 10 uA at the five corners, from the fe_rin runs of the CI run of commit 8c4bf1c (transistors, extracted front end), drawn by `make plots`. The resistance is flat up to about 1 kHz, where the compensation capacitor takes over, and it is highest at zero input hot at the low supply.
 
 ## Wake-up
 
 ![First frames after power-down release](wake.png)
 
-The upper plot shows PD, BUSY and DRDY at tt, and the lower plot the code of each frame against the settled code at every corner, both at 9 uA from the wake runs of the CI run of commit e382dc7 (transistors, extracted front end). Frame 0 starts 4.97 us after the release. Only ff_hot_lv reads one code off in frame 0, against the specification's 2 codes. The integrator output is saved by the wake bench but not written to its data file, so it is not plotted.
+The upper plot shows PD, BUSY and DRDY at tt, and the lower plot the code of each frame against the settled code at every corner, both at 9 uA from the wake runs of the CI run of commit 8c4bf1c (transistors, extracted front end). Frame 0 starts 4.97 us after the release. Only ff_hot_lv reads one code off in frame 0, against the specification's 2 codes. The integrator output is saved by the wake bench but not written to its data file, so it is not plotted.
 
 ## Code error and linearity
 
-The code error against input and the INL and DNL against code are drawn from the model bench, which is not built in this run. `make plots` writes them with the figures above once the bench has run. The code error figure marks the transistor conversions of the conv rows at 2.5, 5 and 9 uA and the model bench's own mid-scale frame.
+![Code error against input](code_error.png)
+
+![INL and DNL against code](linearity.png)
+
+Both figures are from the model benches of the CI run of commit 8c4bf1c, one at each corner, with parameters from block benches on the extracted front end. The lines are the model's code error against the ideal round(Iin / 39.0625 nA), and the markers are the transistor conversions of the conv rows at 2.5, 5 and 9 uA and the model bench's own frame at 5 uA, which agrees with the model at every corner. The error is mostly the offset of the path and the levels, from -1.7 codes at ss_cold to +1.5 codes at ff_hot, with a gain 0.1 to 0.2 % low. The endpoint INL is the path's bow, at most 0.099 LSB, and the DNL is at most 0.002 LSB, because a dual-slope converter's code edges are set by the clock.
 
 ## Layout
 
@@ -167,7 +183,7 @@ The code error against input and the INL and DNL against code are drawn from the
 ## Unmet figures and what was not run
 
 - The mismatch sigma at 5 uA is 1.45 codes over 30 samples on seed 7 (codes 125 to 130, `make mismatch`, ocb2 and mirror4 extracted), against the project's own target of 1.2 codes. The specification's row, 6 codes over the ten samples of CI, is met with 4 codes.
-- The converter model, its noise estimate, the Icarus reset test and the OpenROAD flow of the logic are not built, so the rows `inl_model`, `dnl_model`, `missing_model`, `model_agree`, `noise_model`, `logic_reset`, `flow_route`, `flow_setup` and `flow_hold` have no figure. The planted circuit fault that moves a model figure and the planted logic fault are not written yet.
-- bias, integ, rundown, strongarm and the control logic are not drawn. They are simulated as schematics with estimated wire loads, and their areas above are estimates.
+- bias, integ, rundown and strongarm are not drawn. They are simulated as schematics with estimated wire loads, and their areas above are estimates. The control logic is placed and routed by the flow on its own, and the chain co-simulates its RTL.
+- The noise figure is an estimate from .noise. It leaves out the latch's own noise and the correlation through the shared bias, and no transient noise run was made.
 - The long runs (a third frame after power-down, an over-range frame followed by a 5 uA frame, and power-down with the clock stopped) were last run on the schematic before the mismatch resize and have not been run on the present design.
 - The shortest bench of each block was run at eight crossings of the supply, temperature and process ranges in the run recorded at commit f04630e (`make crossings`), and every row held. The worst input resistance there was 58.4 ohm (sf, 85 C, 1.62 V, 0 uA, VHOLD 0.45 V) and the worst front-end loop margin 59.7 deg (ff, -40 C, 1.98 V, VHOLD 0.30 V), both with ocb2 and mirror4 extracted.

@@ -22,7 +22,7 @@ Every output bit (cf_short, sig_sum, rd_sum, cmp_en, busy, drdy, ovr, dout[7:0])
 | A 30 ns RST_N pulse during integration and a 3-cycle pulse during rundown | none | 4 |
 | PD alone at power-up, then an RST_N pulse | none | 3 |
 
-The run of `signoff sim signoff/coqslope.toml reset` on this branch gave `unknown_outputs = 0` (RTL in Icarus 13), so the RTL needed no fix.
+The CI run of commit 8c4bf1c gave `unknown_outputs = 0` (RTL in Icarus 13), so the RTL needed no fix.
 
 A power-up with PD alone is not a reset, and the test only reports it. Every switch drive and strobe is defined as soon as PD is asserted, because PD presets the synchronizer. DOUT and OVR are cleared by RST_N alone, so they stay unknown under PD and through wake-up, and become defined when frame 0 loads them on the 449th edge after PD is released. A host must therefore pulse RST_N once after power-up if it reads DOUT before the first DRDY.
 
@@ -53,7 +53,7 @@ Every other flip-flop is cleared from a synchronizer output, so its recovery and
 
 ### Results
 
-From `signoff sim signoff/coqslope.toml flow` on this branch (routed layout, OpenRCX parasitics).
+From the CI run of commit 8c4bf1c (`signoff run signoff/coqslope.toml`, routed layout, OpenRCX parasitics).
 
 | Figure | slow | fast | Row |
 |---|---|---|---|
@@ -61,7 +61,7 @@ From `signoff sim signoff/coqslope.toml flow` on this branch (routed layout, Ope
 | Setup slack | 17.245 ns | 19.177 ns | at least 0 |
 | Hold slack | 0.226 ns | 0.138 ns | at least 0 |
 
-The worst setup path runs from DEC through the count logic into SIG_SUM's register. The worst hold check is the removal of a state register's clear, which comes from the power-down synchronizer, at the fast corner. The block has 291 standard cells including 72 tap cells, 2455 um^2 of cell area and a die of 6147 um^2 (about 78 um square). The flow and both timing runs took 127 s.
+The worst setup path runs from DEC through the count logic into SIG_SUM's register. The worst hold check is the removal of a state register's clear, which comes from the power-down synchronizer, at the fast corner. The block has 291 standard cells including 72 tap cells, 2455 um^2 of cell area and a die of 6147 um^2 (about 78 um square). The flow and both timing runs took 121 s in that run.
 
 ## Planted fault
 

@@ -58,7 +58,7 @@ The kit's res_high_po makes noise in `.noise`. In the model bench at tt, a 30.8 
 
 ## Results
 
-Each column is one run of `signoff sim signoff/coqslope.toml model --corner CORNER`, with the model's parameters from block benches on the extracted ocb2 and mirror4 and the other blocks as schematics. The transistor code is one conversion at 5 uA (`bench/conv.spice`) in the same run.
+Each column is one run of `signoff sim signoff/coqslope.toml model --corner CORNER`, with the model's parameters from block benches on the extracted ocb2 and mirror4 and the other blocks as schematics. The transistor code is one conversion at 5 uA (`bench/conv.spice`) in the same run. The CI run of commit 8c4bf1c (`signoff run signoff/coqslope.toml`) gave the same figures at every corner, with 10.2 to 13.9 CPU-minutes a run.
 
 | Figure | Limit | tt | ss_cold | ff_hot | ss_cold_hv | ff_hot_lv |
 |---|---|---|---|---|---|---|
