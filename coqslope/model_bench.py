@@ -38,7 +38,7 @@ DECKS = [
     ("comp_noise", "bench/model/comp_noise.spice", ["comp_gain", "comp_delay_ns"], {}),
 ]
 CONVERSION = ("conv", "bench/conv.spice", [], {"iin": "5u"})
-SPECTRA = {"noise_path": ["onoise", "inoise"], "noise_rundown": ["onoise"], "comp_noise": ["onoise"]}
+SPECTRA = {"noise_path": ["onoise"], "noise_rundown": ["onoise"], "comp_noise": ["onoise"]}
 
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")

@@ -16,6 +16,6 @@ hsense isense 0 vsum 1
 set num_threads=1
 noise v(isense) iel dec 20 1 100Meg
 setplot noise1
-wrdata noise_path.txt onoise_spectrum inoise_spectrum
+wrdata noise_path.txt onoise_spectrum
 .endc
 .end
