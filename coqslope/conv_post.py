@@ -2,9 +2,10 @@ import os
 import sys
 from pathlib import Path
 
-from coqslope.measure import extract_codes, read_wrdata
+from coqslope.measure import extract_codes, read_wrdata, rundown_counts
 
 LSB_CURRENT = 39.0625e-9
+TCLK = 100e-9
 CHANNELS = ["drdy", "ovr"] + [f"d{bit}" for bit in range(7, -1, -1)]
 
 
@@ -12,6 +13,19 @@ def frame_codes(path, vdd):
     time, columns = read_wrdata(path, CHANNELS)
     bits = [columns[f"d{bit}"] for bit in range(8)]
     return extract_codes(time, columns["drdy"], bits, columns["ovr"], vdd)
+
+
+def frame_counts(path, vdd, tclk=TCLK, level=0.0):
+    """Unrounded rundown count of each frame, OUT against VCM + level (see rundown_counts)."""
+    time, columns = read_wrdata(path, ["outvcm", "sigs"])
+    return rundown_counts(time, columns["outvcm"], columns["sigs"], vdd, tclk, level)
+
+
+def print_counts(counts):
+    """Each frame's count; a frame without one (see rundown_counts) prints nothing."""
+    for index, count in enumerate(counts):
+        if count is not None:
+            print(f"frame{index}_count = {count:.4f}")
 
 
 def ideal_code(current):
@@ -32,9 +46,14 @@ def main():
     name = sys.argv[1] if len(sys.argv) > 1 else "conv.txt"
     frame = int(sys.argv[2]) if len(sys.argv) > 2 else 0
     codes = frame_codes(run / name, vdd)
+    counts = frame_counts(run / name.replace(".txt", "_out.txt"), vdd)
     for index, (_, code, over) in enumerate(codes):
         print(f"frame{index}_code = {code}")
+    print_counts(counts)
     _, code, over = codes[frame]
+    count = counts[frame] if -len(counts) <= frame < len(counts) else None
+    if count is not None:
+        print(f"rundown_count = {count:.4f}")
     print(f"code = {code}")
     print(f"ovr = {int(over)}")
     print(f"error_codes = {abs(code - ideal_code(current))}")

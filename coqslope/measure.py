@@ -137,6 +137,45 @@ def wake_delay(t, pd, busy, vdd):
     return float(starts[0] - release)
 
 
+# RUNDOWN LENGTH
+
+DECISION_SETTLE = 0.02  # periods before an evaluation edge at which OUT is read
+
+
+def rundown_counts(t, out, sigs, vdd, tclk, level=0.0, edge=0.5e-9, decisions=256):
+    """Unrounded rundown length of every frame, in clock periods from its start.
+
+    A frame's rundown starts on the rising clock edge at which the signal leaves SUM
+    (the fall of ``sigs``), taken as the last edge before that fall: clock edges
+    cross their middle at ``edge`` plus a whole number of periods. Decision k is
+    evaluated on the falling edge (k - 1/2) periods into the rundown. ``out`` is
+    OUT - VCM, read DECISION_SETTLE periods before each evaluation edge, where the
+    comparator's kick of the decision before has settled; the count is where the
+    line through the last read below ``level`` and the first at or above it crosses
+    ``level``. A frame whose first read is already at the level, or whose reads never
+    reach it before the last decision or the end of the run, gives None.
+    """
+    half = _supply(vdd) / 2
+    t, out, sigs = _waveforms(t, out, sigs, names=("out", "sigs"))
+    if not tclk > 0:
+        raise ValueError(f"the clock period must be positive, got {tclk}")
+    counts = []
+    for fall in _crossings(t, sigs, half, rising=False):
+        start = edge + tclk * np.floor((fall - edge) / tclk)
+        phase = np.arange(1, decisions + 1) - 0.5 - DECISION_SETTLE
+        reads = start + phase * tclk
+        phase = phase[reads <= t[-1]]
+        value = np.interp(reads[reads <= t[-1]], t, out)
+        above = np.flatnonzero(value >= level)
+        if above.size == 0 or above[0] == 0:
+            counts.append(None)
+            continue
+        k = above[0]
+        share = (level - value[k - 1]) / (value[k] - value[k - 1])
+        counts.append(float(phase[k - 1] + share))
+    return counts
+
+
 # HELPERS
 
 

@@ -2,7 +2,7 @@ import os
 import sys
 from pathlib import Path
 
-from coqslope.conv_post import CHANNELS, environment_number
+from coqslope.conv_post import CHANNELS, environment_number, frame_counts, print_counts
 from coqslope.measure import extract_codes, read_wrdata, wake_delay
 
 
@@ -18,6 +18,7 @@ def main():
 
     for index, (_, code, _) in enumerate(codes):
         print(f"frame{index}_code = {code}")
+    print_counts(frame_counts(run / name.replace(".txt", "_out.txt"), vdd))
     first, settled = codes[0][1], codes[-1][1]
     delay = wake_delay(time, columns["pd"], columns["busy"], vdd)
     print(f"release_to_frame_us = {delay * 1e6:.4f}")

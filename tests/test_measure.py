@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from coqslope.measure import extract_codes, inl_endpoint, inl_pct_fs, read_wrdata, wake_delay
+from coqslope.measure import extract_codes, inl_endpoint, inl_pct_fs, read_wrdata, rundown_counts, wake_delay
 
 VDD = 1.8
 
@@ -293,3 +293,60 @@ def test_wake_delay_garbled():
         wake_delay(TW, pd, busy, VDD)
     with pytest.raises(ValueError, match="vdd"):
         wake_delay(TW, pd, logic(TW, [5.95e-6]), 0.0)
+
+
+# RUNDOWN_COUNTS
+
+TCLK = 100e-9
+EDGE = 0.5e-9
+TR = np.linspace(0.0, 60e-6, 600001)
+
+
+def rundown(t, start, count, slope=3.125e-3, kick=0.03):
+    """OUT - VCM rising through 0 at `count` periods after `start`, kicked at each evaluation edge."""
+    out = slope * ((t - start) / TCLK - count)
+    out = np.where(t < start, -slope * count, out)
+    phase = ((t - start) / TCLK + 0.5) % 1.0
+    return out - np.where((t > start) & (phase < 0.3), kick, 0.0)
+
+
+@pytest.mark.parametrize("count", [100.3, 128.0, 229.72])
+def test_rundown_count_known(count):
+    start = 150 * TCLK + EDGE
+    sigs = logic(TR, [start + 2e-9], start=VDD)
+    counts = rundown_counts(TR, rundown(TR, start, count), sigs, VDD, TCLK)
+    assert counts == [pytest.approx(count, abs=1e-3)]
+
+
+def test_rundown_count_level_and_period():
+    start = 150 * TCLK + EDGE
+    sigs = logic(TR, [start + 2e-9], start=VDD)
+    out = rundown(TR, start, 100.0)
+    assert rundown_counts(TR, out, sigs, VDD, TCLK, level=3.125e-3 * 10)[0] == pytest.approx(110.0, abs=1e-3)
+    assert rundown_counts(TR, out, sigs, VDD, 2 * TCLK)[0] != pytest.approx(100.0, abs=1.0)
+
+
+def test_rundown_count_two_frames_in_order():
+    first, second = 50 * TCLK + EDGE, 350 * TCLK + EDGE
+    sigs = logic(TR, [first + 2e-9, first + 280 * TCLK, second + 2e-9], start=VDD)
+    out = np.where(TR < second - 20 * TCLK, rundown(TR, first, 30.4), rundown(TR, second, 200.6))
+    assert rundown_counts(TR, out, sigs, VDD, TCLK) == [pytest.approx(30.4, abs=1e-3), pytest.approx(200.6, abs=1e-3)]
+
+
+def test_rundown_count_none_without_trip():
+    start = 150 * TCLK + EDGE
+    sigs = logic(TR, [start + 2e-9], start=VDD)
+    assert rundown_counts(TR, rundown(TR, start, 300.0), sigs, VDD, TCLK) == [None]
+    assert rundown_counts(TR, rundown(TR, start, -3.0), sigs, VDD, TCLK) == [None]
+
+
+def test_rundown_count_rejects():
+    start = 150 * TCLK + EDGE
+    sigs = logic(TR, [start + 2e-9], start=VDD)
+    out = rundown(TR, start, 100.0)
+    with pytest.raises(ValueError):
+        rundown_counts(TR, out[:-3], sigs, VDD, TCLK)
+    with pytest.raises(ValueError):
+        rundown_counts(TR, out, sigs, VDD, 0.0)
+    with pytest.raises(ValueError):
+        rundown_counts(TR, np.where(TR > start, np.nan, out), sigs, VDD, TCLK)
