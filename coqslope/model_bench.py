@@ -9,11 +9,13 @@ from pathlib import Path
 import numpy as np
 
 from coqslope import model
-from coqslope.conv_post import frame_codes
+from coqslope.conv_post import frame_codes, frame_counts
 from coqslope.measure import read_wrdata
 
 BOLTZMANN = 1.380649e-23
 MIDSCALE_CURRENT = 5e-6
+CONVERSION_CURRENTS = {"5u": 5e-6, "9u": 9e-6}
+BLOCK_DECKS_AT_ONCE = 2
 TRANSFER_POINTS = 4096
 PATH_SPAN = 10e-6
 
@@ -25,7 +27,7 @@ class BenchError(Exception):
 # DECKS
 # name, source, figures that the run must print, parameters
 DECKS = [
-    ("path_dc", "bench/path_dc.spice", ["gain", "offset_na", "isum_5u_ua"], {}),
+    ("path_integ", "bench/model/path_integ.spice", [], {}),
     ("path_sweep", "bench/model/path_sweep.spice", [], {}),
     ("rundown_ratio", "bench/rundown_ratio.spice", ["ird_ua"], {}),
     ("opamp_offset", "bench/opamp_offset.spice", ["vos_reset_mv", "vos_mv"], {}),
@@ -37,8 +39,8 @@ DECKS = [
     ("noise_rundown", "bench/model/noise_rundown.spice", [], {}),
     ("comp_noise", "bench/model/comp_noise.spice", ["comp_gain", "comp_delay_ns"], {}),
 ]
-CONVERSION = ("conv", "bench/conv.spice", [], {"iin": "5u"})
-SPECTRA = {"noise_path": ["onoise"], "noise_rundown": ["onoise"], "comp_noise": ["onoise"]}
+CONVERSION = ("conv", "bench/conv.spice", ["sum_step_mv", "out_step_mv"])
+SPECTRA = {"noise_path": ["onoise"], "noise_path_fs": ["onoise"], "noise_rundown": ["onoise"], "comp_noise": ["onoise"]}
 
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
@@ -99,44 +101,59 @@ def parse_figures(text, required, name):
     return figures
 
 
-def run_deck(run, name, source, required, parameters, header, netlist, root):
-    deck = run / f"{name}.sp"
-    log = run / f"{name}.log"
+def start_deck(folder, name, source, parameters, header, netlist, root):
+    """ngspice on one deck in `folder`, started and left running."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
     deck.write_text(build_deck(source, header, netlist, parameters, root))
     with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run, stdout=stream, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    return process, log
+
+
+def finish_deck(process, log, name, required):
+    returncode = process.wait()
     text = log.read_text()
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+    if returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {returncode}, see {log}")
     errors = [line.strip() for line in text.splitlines() if ERROR.match(line)]
     if errors:
         raise BenchError(f"{name}: {errors[0]} (see {log})")
     return parse_figures(text, required, name)
 
 
+def run_deck(folder, name, source, required, parameters, header, netlist, root):
+    process, log = start_deck(folder, name, source, parameters, header, netlist, root)
+    return finish_deck(process, log, name, required)
+
+
 # PARAMETERS
 
 
-def path_bend(iin, isum):
+def path_bend(iin, isum, name="path_integ"):
     """SUM current off the line through the sweep's own points at 0 and 10 uA."""
     if iin[0] > 0 or iin[-1] < PATH_SPAN:
-        raise BenchError("path_sweep does not cover 0 to 10 uA")
+        raise BenchError(f"{name} does not cover 0 to 10 uA")
     zero = np.interp(0.0, iin, isum)
     full = np.interp(PATH_SPAN, iin, isum)
     gain = (full - zero) / PATH_SPAN
     return zero, gain, isum - zero - gain * iin
 
 
-def parameters_from(figures, sweep):
-    path = figures["path_dc"]
-    offset = path["offset_na"] * 1e-9
-    gain = path["gain"]
+def parameters_from(figures, sweep, held):
+    """Model parameters from the block benches' figures.
+
+    The path's gain, offset and bend come from `sweep`, SUM at the integrator's virtual
+    ground, and `held`, SUM held by a source, must agree with it at 0 and 10 uA.
+    """
     iin, isum = sweep
-    zero, sweep_gain, bend = path_bend(iin, isum)
-    if abs(zero - offset) > 0.2e-9 or abs(sweep_gain - gain) > 2e-5:
+    offset, gain, bend = path_bend(iin, isum)
+    held_offset, held_gain, _ = path_bend(*held, "path_sweep")
+    if abs(held_offset - offset) > 0.2e-9 or abs(held_gain - gain) > 2e-5:
         raise BenchError(
-            f"path_sweep ({zero * 1e9:.3f} nA, gain {sweep_gain:.6f}) disagrees with "
-            f"path_dc ({offset * 1e9:.3f} nA, gain {gain:.6f})"
+            f"path_integ ({offset * 1e9:.3f} nA, gain {gain:.6f}) disagrees with "
+            f"path_sweep ({held_offset * 1e9:.3f} nA, gain {held_gain:.6f})"
         )
 
     cf = figures["cf"]["cf_pf"] * 1e-12
@@ -144,8 +161,8 @@ def parameters_from(figures, sweep):
     steps = (inject["step_start_mv"] + inject["step_rundown_mv"]) * 1e-3
     return model.Parameters(
         gain=gain,
-        offset=offset,  # i(vsum), + into SUM
-        rundown=figures["rundown_ratio"]["ird_ua"] * 1e-6,  # -i(vsum), + out of SUM
+        offset=offset,  # + into SUM
+        rundown=figures["rundown_ratio"]["ird_ua"] * 1e-6,  # + out of SUM
         cf=cf,
         vreset=figures["opamp_offset"]["vos_reset_mv"] * 1e-3,  # + OUT above VCM
         vth=figures["comp_threshold"]["vth_mv"] * 1e-3,  # + trip above VCM
@@ -159,13 +176,16 @@ def parameters_from(figures, sweep):
 # NOISE
 
 
-def noise_estimate(params, spectra, comp_gain):
+def noise_estimate(params, spectra, comp_gain, full_scale=False):
+    """Noise in LSB rms at mid-scale (5 uA, a rundown of 128 counts) or at full scale
+    (10 uA, a rundown of 256 counts)."""
     charge_count = params.rundown * params.tclk
     window = model.INTEGRATE_CYCLES * params.tclk
-    freq, density = spectra["noise_path"]
+    rundown_window = (model.DECISIONS if full_scale else model.INTEGRATE_CYCLES) * params.tclk
+    freq, density = spectra["noise_path_fs" if full_scale else "noise_path"]
     frontend = math.sqrt(model.window_charge_variance(freq, density, window)) / charge_count
     freq, density = spectra["noise_rundown"]
-    rundown = math.sqrt(model.window_charge_variance(freq, density, window)) / charge_count
+    rundown = math.sqrt(model.window_charge_variance(freq, density, rundown_window)) / charge_count
     freq, density = spectra["comp_noise"]
     comparator = math.sqrt(model.sampled_voltage_variance(freq, density, comp_gain)) / params.count_voltage
     total = math.sqrt(frontend**2 + rundown**2 + comparator**2)
@@ -202,20 +222,48 @@ def main():
     vddd = float(environment("SIGNOFF_VDDD"))
     temperature = float(environment("SIGNOFF_TEMP"))
 
-    # BLOCK BENCHES
-    figures = {}
-    for name, source, required, parameters in DECKS:
-        figures[name] = run_deck(run, name, source, required, parameters, header, netlist, root)
+    # TRANSISTOR CONVERSIONS, STARTED
+    # Each conversion runs in a folder of its own beside the block benches, because the
+    # frames set the bench's length.
+    name, source, required = CONVERSION
+    conversions = {}
     try:
-        iin, columns = read_wrdata(run / "path_sweep.txt", ["isum"])
-        sweep_data = (iin, columns["isum"])
+        for label in CONVERSION_CURRENTS:
+            conversions[label] = start_deck(run / f"conv_{label}", name, source, {"iin": label}, header, netlist, root)
+        return model_run(run, header, netlist, root, vddd, temperature, conversions)
+    finally:
+        for process, _ in conversions.values():
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+
+
+def model_run(run, header, netlist, root, vddd, temperature, conversions):
+    # BLOCK BENCHES
+    # Two at a time, beside the conversions.
+    figures = {}
+    waiting = list(DECKS)
+    running = []
+    while waiting or running:
+        while waiting and len(running) < BLOCK_DECKS_AT_ONCE:
+            name, source, required, parameters = waiting.pop(0)
+            running.append((name, required) + start_deck(run, name, source, parameters, header, netlist, root))
+        name, required, process, log = running.pop(0)
+        figures[name] = finish_deck(process, log, name, required)
+    try:
+        iin, integ = read_wrdata(run / "path_integ.txt", ["isum", "vsum"])
+        held_iin, held = read_wrdata(run / "path_sweep.txt", ["isum"])
+        if not np.array_equal(held_iin, iin):
+            raise ValueError("path_sweep and path_integ sweep different inputs")
         spectra = {}
         for name, vectors in SPECTRA.items():
             freq, columns = read_wrdata(run / f"{name}.txt", vectors)
             spectra[name] = (freq, columns["onoise"])
-        params = parameters_from(figures, sweep_data)
+        params = parameters_from(figures, (iin, integ["isum"]), (iin, held["isum"]))
     except ValueError as error:
         raise BenchError(str(error)) from None
+    held_bend = path_bend(iin, held["isum"], "path_sweep")[2]
+    sum_level = integ["vsum"]
 
     # RESISTOR NOISE CHECK
     resistor = figures["res_noise"]
@@ -227,10 +275,10 @@ def main():
     # LINEARITY
     iin, code, _ = model.sweep(params)
     result = model.linearity(iin, code)
-    model_code, model_over = model.convert(params, MIDSCALE_CURRENT)
 
     # NOISE
     noise = noise_estimate(params, spectra, figures["comp_noise"]["comp_gain"])
+    noise_fs = noise_estimate(params, spectra, figures["comp_noise"]["comp_gain"], full_scale=True)
 
     # FILES FOR THE DATASHEET
     transfer_iin = np.linspace(model.SWEEP_START, model.SWEEP_STOP, TRANSFER_POINTS)
@@ -254,6 +302,9 @@ def main():
     for name, unit, scale, _, _ in model.PARAMETER_TABLE:
         print(f"param_{name}_{unit.replace('/', '_per_').lower()} = {getattr(params, name) * scale:.6g}")
     print(f"bend_worst_na = {np.max(np.abs(params.bend)) * 1e9:.4f}")
+    print(f"bend_held_diff_na = {np.max(np.abs(params.bend - held_bend)) * 1e9:.4f}")
+    print(f"sum_level_min_mv = {np.min(sum_level) * 1e3:.4f}")
+    print(f"sum_level_max_mv = {np.max(sum_level) * 1e3:.4f}")
     print(f"count_mv = {params.count_voltage * 1e3:.5f}")
     print(f"count_mv_inject = {figures['inject']['count_mv']:.5f}")
     print(f"vclosed_mv = {figures['inject']['vclosed_mv']:.4f}")
@@ -272,26 +323,45 @@ def main():
     print(f"noise_rundown_lsb = {noise['rundown']:.4f}")
     print(f"noise_comp_lsb = {noise['comparator']:.4f}")
     print(f"noise_lsb = {noise['total']:.4f}")
-    print(f"model_code = {int(model_code)}")
+    print(f"noise_frontend_fs_lsb = {noise_fs['frontend']:.4f}")
+    print(f"noise_rundown_fs_lsb = {noise_fs['rundown']:.4f}")
+    print(f"noise_fs_lsb = {noise_fs['total']:.4f}")
     sys.stdout.flush()
 
-    # TRANSISTOR CONVERSION AT MID-SCALE
-    name, source, required, parameters = CONVERSION
-    run_deck(run, name, source, required, parameters, header, netlist, root)
-    try:
-        codes = frame_codes(run / "conv.txt", vddd)
-    except ValueError as error:
-        raise BenchError(f"conv: {error}") from None
-    _, transistor_code, transistor_over = codes[0]
-    write_csv(
-        run / "model_conversion.csv",
-        "iin_ua,transistor_code,model_code",
-        [(f"{MIDSCALE_CURRENT * 1e6:g}", str(transistor_code), str(int(model_code)))],
-    )
-    print(f"transistor_code = {transistor_code}")
-    print(f"transistor_ovr = {int(transistor_over)}")
-    print(f"model_ovr = {int(model_over)}")
-    print(f"midscale_diff_codes = {abs(int(model_code) - transistor_code)}")
+    # TRANSISTOR CONVERSIONS, FINISHED
+    # The transistors' count is where OUT crosses the trip level. The model's own count also
+    # holds its decision lag, and count_diff_level leaves the lag out.
+    name, _, required = CONVERSION
+    rows = []
+    for label, current in CONVERSION_CURRENTS.items():
+        process, log = conversions[label]
+        swing = finish_deck(process, log, f"{name} at {label}", required)
+        try:
+            codes = frame_codes(log.parent / "conv.txt", vddd)
+            counts = frame_counts(log.parent / "conv_out.txt", vddd, params.tclk, params.vth)
+        except ValueError as error:
+            raise BenchError(f"conv at {label}: {error}") from None
+        _, transistor_code, transistor_over = codes[0]
+        if counts[0] is None:
+            raise BenchError(f"conv at {label}: OUT never crossed the trip level in the rundown")
+        model_code, model_over = model.convert(params, current)
+        model_count = float(model.count_exact(params, current))
+        level_count = model_count - params.delay / params.tclk
+        suffix = "" if current == MIDSCALE_CURRENT else f"_{label}"
+        print(f"transistor_code{suffix} = {transistor_code}")
+        print(f"transistor_ovr{suffix} = {int(transistor_over)}")
+        print(f"model_code{suffix} = {int(model_code)}")
+        print(f"model_ovr{suffix} = {int(model_over)}")
+        print(f"transistor_count{suffix} = {counts[0]:.4f}")
+        print(f"model_count{suffix} = {model_count:.4f}")
+        print(f"count_diff{suffix} = {model_count - counts[0]:.4f}")
+        print(f"count_diff_level{suffix} = {level_count - counts[0]:.4f}")
+        print(f"sum_step_mv{suffix} = {swing['sum_step_mv']:.4f}")
+        print(f"out_step_mv{suffix} = {swing['out_step_mv']:.2f}")
+        if current == MIDSCALE_CURRENT:
+            print(f"midscale_diff_codes = {abs(int(model_code) - transistor_code)}")
+        rows.append((f"{current * 1e6:g}", str(transistor_code), str(int(model_code)), f"{counts[0]:.4f}", f"{model_count:.4f}"))
+    write_csv(run / "model_conversion.csv", "iin_ua,transistor_code,model_code,transistor_count,model_count", rows)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
 

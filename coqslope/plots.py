@@ -186,7 +186,8 @@ def read_model(folder):
         raise PlotError(f"{folder / 'model_linearity.csv'}: code must increase")
 
     params = read_csv(folder / "model_params.csv", ["name", "value", "unit", "bench"], text=("name", "unit", "bench"))
-    conversion = read_csv(folder / "model_conversion.csv", ["iin_ua", "transistor_code", "model_code"],
+    conversion = read_csv(folder / "model_conversion.csv",
+                          ["iin_ua", "transistor_code", "model_code", "transistor_count", "model_count"],
                           integer=("transistor_code", "model_code"))
     return {"transfer": transfer, "linearity": linearity, "params": params, "conversion": conversion}
 

@@ -286,39 +286,42 @@ def test_good_run_reads(tmp_path, monkeypatch):
     assert figures == {"cf_pf": 40.01}
 
 
-def test_sweep_must_agree_with_path_dc():
-    iin = np.linspace(-0.3e-6, 10.4e-6, 108)
-    isum = 0.2497 * iin - 5.86e-9
-    figures = {
-        "path_dc": {"gain": 0.2497, "offset_na": -5.86},
-        "cf": {"cf_pf": 40.0},
-        "inject": {"step_start_mv": 0.0, "step_rundown_mv": 0.0},
-        "rundown_ratio": {"ird_ua": 1.25},
-        "opamp_offset": {"vos_reset_mv": 0.0},
-        "comp_threshold": {"vth_mv": 0.0},
-        "comp_noise": {"comp_delay_ns": 0.0},
-    }
-    params = model_bench.parameters_from(figures, (iin, isum))
+FIGURES = {
+    "cf": {"cf_pf": 40.0},
+    "inject": {"step_start_mv": 0.0, "step_rundown_mv": 0.0},
+    "rundown_ratio": {"ird_ua": 1.25},
+    "opamp_offset": {"vos_reset_mv": 0.0},
+    "comp_threshold": {"vth_mv": 0.0},
+    "comp_noise": {"comp_delay_ns": 0.0},
+}
+SWEEP_IIN = np.linspace(-0.3e-6, 10.4e-6, 108)
+
+
+def test_integrator_sweep_sets_gain_and_offset():
+    isum = 0.2497 * SWEEP_IIN - 5.86e-9
+    params = model_bench.parameters_from(FIGURES, (SWEEP_IIN, isum), (SWEEP_IIN, isum + 0.1e-9))
+    assert params.gain == pytest.approx(0.2497, abs=1e-9)
+    assert params.offset == pytest.approx(-5.86e-9, abs=1e-15)
     assert np.max(np.abs(params.bend)) < 1e-15
+
+
+def test_integrator_sweep_must_agree_with_held_sweep():
+    isum = 0.2497 * SWEEP_IIN - 5.86e-9
     with pytest.raises(model_bench.BenchError, match="disagrees"):
-        model_bench.parameters_from(figures, (iin, isum + 1e-9))
+        model_bench.parameters_from(FIGURES, (SWEEP_IIN, isum), (SWEEP_IIN, isum + 1e-9))
+    with pytest.raises(model_bench.BenchError, match="disagrees"):
+        model_bench.parameters_from(FIGURES, (SWEEP_IIN, isum + 1e-9), (SWEEP_IIN, isum))
+    with pytest.raises(model_bench.BenchError, match="disagrees"):
+        model_bench.parameters_from(FIGURES, (SWEEP_IIN, isum), (SWEEP_IIN, 1.001 * isum))
     with pytest.raises(model_bench.BenchError, match="cover"):
-        model_bench.parameters_from(figures, (iin[5:], isum[5:]))
+        model_bench.parameters_from(FIGURES, (SWEEP_IIN[5:], isum[5:]), (SWEEP_IIN, isum))
 
 
 def test_injection_sign():
     # OUT stepping down by one count's voltage is one count of charge into SUM.
-    iin = np.linspace(-0.3e-6, 10.4e-6, 108)
-    figures = {
-        "path_dc": {"gain": 0.25, "offset_na": 0.0},
-        "cf": {"cf_pf": 40.0},
-        "inject": {"step_start_mv": -3.125, "step_rundown_mv": 0.0},
-        "rundown_ratio": {"ird_ua": 1.25},
-        "opamp_offset": {"vos_reset_mv": 0.0},
-        "comp_threshold": {"vth_mv": 0.0},
-        "comp_noise": {"comp_delay_ns": 0.0},
-    }
-    params = model_bench.parameters_from(figures, (iin, 0.25 * iin))
+    figures = dict(FIGURES, inject={"step_start_mv": -3.125, "step_rundown_mv": 0.0})
+    sweep = (SWEEP_IIN, 0.25 * SWEEP_IIN)
+    params = model_bench.parameters_from(figures, sweep, sweep)
     assert model.count_exact(params, 5e-6) == pytest.approx(129.0)
 
 

@@ -21,7 +21,7 @@ def write_model(spec, corner, gain=1.0):
     (folder / "model_linearity.csv").write_text("\n".join(lines) + "\n")
 
     (folder / "model_params.csv").write_text(f"name,value,unit,bench\ngain,{gain},,path_dc\n")
-    (folder / "model_conversion.csv").write_text("iin_ua,transistor_code,model_code\n5,128,128\n")
+    (folder / "model_conversion.csv").write_text("iin_ua,transistor_code,model_code,transistor_count,model_count\n5,128,128,127.7,127.8\n9,230,230,229.7,229.8\n")
 
 
 def write_conv(spec, corner):

@@ -1,4 +1,4 @@
-model_noise_path: current noise at SUM of ocb2, mirror4 and the cancel sink at mid-scale, SUM held at VCM
+model_noise_path: current noise at SUM of ocb2, mirror4 and the cancel sink at mid-scale and full scale, SUM held at VCM
 
 .include bench/frontend_fixture.spice
 .options sparse
@@ -17,5 +17,11 @@ set num_threads=1
 noise v(isense) iel dec 20 1 100Meg
 setplot noise1
 wrdata noise_path.txt onoise_spectrum
+
+* FULL SCALE
+alter iel dc = 10u
+noise v(isense) iel dec 20 1 100Meg
+setplot noise3
+wrdata noise_path_fs.txt onoise_spectrum
 .endc
 .end

@@ -18,9 +18,9 @@ Each parameter comes from a block bench at the model's own corner, with ocb2 and
 
 | Parameter | Unit | Bench | Sign |
 |---|---|---|---|
-| g | A/A | `path_dc.gain` | SUM current per input current |
-| Ioff | nA | `path_dc.offset_na` | + into SUM, reads high |
-| b(Iin) | nA | `model_path_sweep` | SUM current off the line through its own points at 0 and 10 uA, -0.3 to 10.4 uA |
+| g | A/A | `model_path_integ` | SUM current per input current, between its points at 0 and 10 uA |
+| Ioff | nA | `model_path_integ` | + into SUM at zero input, reads high |
+| b(Iin) | nA | `model_path_integ` | SUM current off the line through its points at 0 and 10 uA, -0.3 to 10.4 uA |
 | Ird | uA | `rundown_ratio.ird_ua` | + out of SUM |
 | Cf | pF | `model_cf` | 1.25 uA into SUM for 128 cycles, against the slope of OUT |
 | Vreset | mV | `opamp_offset.vos_reset_mv` | + OUT above VCM while Cf is shorted, reads low |
@@ -29,7 +29,7 @@ Each parameter comes from a block bench at the model's own corner, with ocb2 and
 | td | ns | `model_comp_noise` | + decision behind its edge, reads high |
 | Tclk | ns | bench clock | 100 ns |
 
-Note that path_dc prints its offset at SUM, so Ioff is not divided by the gain again. The sweep for the bend is checked against path_dc at 0 and 10 uA, and the bench stops if they disagree.
+`model_path_integ` sweeps the input with SUM at the integrator's own virtual ground: the op-amp holds it at VCM plus its offset through the closed reset switch, with the rundown's drain, the comparator and the chain's wire loads on SUM and OUT. The offset is read at SUM, so Ioff is not divided by the gain again. `model_path_sweep` repeats the sweep with SUM held by a source at VCM, as path_dc does, and the bench stops if the two disagree by more than 0.2 nA at zero input or 2e-5 in gain. It prints the largest difference between the two bends (`bend_held_diff_na`) and how far the integrator holds SUM above VCM over the sweep (`sum_level_min_mv`, `sum_level_max_mv`).
 
 `model_inject` runs the chain without the logic and with no input, and drives the reset, signal and rundown switches through the chain's kit cells at the edges of a shortened frame. Qinj is -Cf times the sum of two steps of OUT, each taken between straight lines fitted to OUT on either side of an edge:
 
@@ -40,6 +40,28 @@ The second step also holds the rundown's late start behind its drive.
 
 The comparator's threshold bench uses a slow ramp, about a twentieth of the rundown's slope. Its preamplifier lags OUT by a time constant, so on the rundown's ramp it trips later by td / Tclk counts. We take td as the phase lag of the preamplifier at 1 MHz from an AC run of `model_comp_noise`. That run does not cover the latch's own resolution time, so td is an estimate.
 
+## Agreement with the transistors
+
+The model bench runs two transistor conversions beside its block benches, at 5 and 9 uA (`bench/conv.spice`, each in a folder of its own). Codes alone make a weak comparison, because an ideal model with g = 0.25, Ird = 1.25 uA and every other term zero already reads within a code of the transistors at 5 uA. The bench therefore compares unrounded counts:
+
+- The transistors' count is the time from the rundown's start to where OUT - VCM crosses Vth, in clock periods. OUT is read 2 ns before each evaluation edge, where the kick of the decision before has settled, and the crossing is interpolated between the two reads around Vth (`rundown_counts` in `coqslope/measure.py`).
+- The model's count is x above, for the same current.
+
+`count_diff` (5 uA) and `count_diff_9u` are the model's count minus the transistors', and project rows hold them within 0.3 count at every corner. The transistors' count is taken where OUT reaches the trip level, before the comparator decides, so it holds no decision lag, while x does. The bench therefore also prints `count_diff_level`, which leaves td / Tclk out of x and compares like with like.
+
+The codes bound the lag that the transistors show. A count of N means that decision N + 1, at N + 1/2 periods, was the first to trip, so the crossing plus the effective lag lies between N - 1/2 and N + 1/2. At tt and 5 uA (`signoff sim signoff/coqslope.toml model --corner tt`) the crossing is at 127.505 and the code is 127, so the effective lag there is at most -0.005 count, while the model's td is 0.115 count. At ss_cold the crossing is at 126.478 with code 127, so the lag is at least 0.022 count, and the model's td is 0.124 count. The model's td therefore reads late by up to about 0.12 count, which is within the rows but is the largest term in count_diff. The threshold bench reads Vth on a ramp that rises 0.15 mV (0.05 count) each cycle, so Vth itself is known to about that step.
+
+## Effects left out
+
+Each effect below is not a term of x. The figures are from the model bench's runs at tt and ss_cold named above unless said otherwise.
+
+| Effect | Size | Why it is left out |
+|---|---|---|
+| Comparator hysteresis | inside Vth | Every decision before the trip in a rundown is a 0, so the trip always follows the same history. The threshold bench trips the comparator after the same history (a rising ramp under the 10 MHz clock), so any hysteresis is already in Vth. |
+| Kick residue that varies with OUT | under 2e-5 count per decision | The trip always happens at the same OUT (VCM + Vth), where the threshold bench measures the residue. A charge left on SUM by each kick would grow with the count, but count_diff at 9 uA (230 counts) differs from count_diff at 5 uA (128 counts) by 0.002 count at tt and 0.001 count at ss_cold. |
+| Op-amp finite gain over the swing | under 0.001 count | SUM rises by 0.093 mV while OUT falls by 392 mV over the integration at 5 uA, and by 0.188 mV for 706 mV at 9 uA (`sum_step_mv`, `out_step_mv` at tt), an op-amp gain of about 3,800. At the trip OUT is back near its reset level, so SUM is too and Cf's charge is not affected. What remains is the charge that SUM's own capacitance and the path's output conductance take while SUM is off its level, which is orders of magnitude below a count at the path's output conductance of about 0.5 nA/V (path_dc's DUMP-window figures). |
+| Decision metastability | none beyond rounding | A decision can only be slow when OUT is within the latch's resolution of Vth at an evaluation edge, that is when x lies at a half count. Either outcome then gives one of the two counts next to x, so the count is still rounded correctly to within that window. The threshold bench resolves inputs that rise by 0.15 mV a cycle within the half period. |
+
 ## Linearity
 
 The model is swept over 2^20 input currents from -0.2 to 10.3 uA, 10 pA apart. Code k's transition is the first input that reads k or more. INL is taken at each transition against the line through the first and last ones, and DNL from each code's width against that line's LSB. INL is positive where the transfer reads high. A code that no input in the sweep reaches is missing, and that includes codes 0 and 255 at either end.
@@ -48,11 +70,13 @@ The model is swept over 2^20 input currents from -0.2 to 10.3 uA, 10 pA apart. C
 
 ngspice's devices are silent in transient, so the noise figure is an estimate from `.noise` runs at the model's corner, without KLU and on one thread. It has three parts:
 
-- The current noise at SUM of ocb2, mirror4 and the cancel sink, with SUM held at VCM and 5 uA in (`model_noise_path`, read through a 1 ohm current-controlled source). Its charge variance over the integration window T = 128 Tclk is the integral of S(f) T^2 sinc^2(f T) from 1 Hz, so flicker noise counts.
-- The rundown sink's current noise (`model_noise_rundown`) through a window of the same length, the rundown's length at mid-scale.
+- The current noise at SUM of ocb2, mirror4 and the cancel sink, with SUM held at VCM and the input at 5 uA (`model_noise_path`, read through a 1 ohm current-controlled source). Its charge variance over the integration window T = 128 Tclk is the integral of S(f) T^2 sinc^2(f T) from 1 Hz, so flicker noise counts.
+- The rundown sink's current noise (`model_noise_rundown`) through a window of the rundown's length, 128 Tclk at mid-scale.
 - The comparator's input-referred noise, from the output noise of its preamplifier over its gain (`model_comp_noise`, integrator in reset and comparator in precharge). This includes the op-amp's noise at OUT and the VCM divider's. The latch itself is not included.
 
 The charges are divided by the charge of one count (Ird Tclk), the comparator's voltage by one count at OUT, and the three are summed in power. Correlation through the shared bias is ignored.
+
+The row `noise_model` is judged on this mid-scale figure (`noise_lsb`). The bench also prints the figure at full scale (`noise_fs_lsb`), with the front end's noise taken at 10 uA (the same deck's second `.noise` run) and the rundown's through a window of 256 Tclk. The rundown term is the one that grows, by about the square root of 2.
 
 The kit's res_high_po makes noise in `.noise`. In the model bench at tt, a 30.8 kohm res_high_po reads 22.60 nV/sqrt(Hz) at 27 C against 22.60 nV/sqrt(Hz) for 4kTR, and the model bench checks this ratio at every corner and stops outside 0.9 to 1.1. It shows thermal noise only, with no excess noise.
 
