@@ -16,6 +16,7 @@ BOLTZMANN = 1.380649e-23
 MIDSCALE_CURRENT = 5e-6
 CONVERSION_CURRENTS = {"5u": 5e-6, "9u": 9e-6}
 BLOCK_DECKS_AT_ONCE = 2
+SUM_HOLD = 5e-3  # V, SUM against VCM in path_integ, a few op-amp offsets
 TRANSFER_POINTS = 4096
 PATH_SPAN = 10e-6
 
@@ -141,20 +142,17 @@ def path_bend(iin, isum, name="path_integ"):
     return zero, gain, isum - zero - gain * iin
 
 
-def parameters_from(figures, sweep, held):
+def parameters_from(figures, sweep, sum_level):
     """Model parameters from the block benches' figures.
 
-    The path's gain, offset and bend come from `sweep`, SUM at the integrator's virtual
-    ground, and `held`, SUM held by a source, must agree with it at 0 and 10 uA.
+    The path's gain, offset and bend come from `sweep`, taken with SUM at the integrator's
+    virtual ground, and the integrator must hold SUM within SUM_HOLD of VCM throughout.
     """
     iin, isum = sweep
+    worst = float(np.max(np.abs(sum_level)))
+    if worst > SUM_HOLD:
+        raise BenchError(f"path_integ: the integrator holds SUM {worst * 1e3:.2f} mV off VCM")
     offset, gain, bend = path_bend(iin, isum)
-    held_offset, held_gain, _ = path_bend(*held, "path_sweep")
-    if abs(held_offset - offset) > 0.2e-9 or abs(held_gain - gain) > 2e-5:
-        raise BenchError(
-            f"path_integ ({offset * 1e9:.3f} nA, gain {gain:.6f}) disagrees with "
-            f"path_sweep ({held_offset * 1e9:.3f} nA, gain {held_gain:.6f})"
-        )
 
     cf = figures["cf"]["cf_pf"] * 1e-12
     inject = figures["inject"]
@@ -259,10 +257,10 @@ def model_run(run, header, netlist, root, vddd, temperature, conversions):
         for name, vectors in SPECTRA.items():
             freq, columns = read_wrdata(run / f"{name}.txt", vectors)
             spectra[name] = (freq, columns["onoise"])
-        params = parameters_from(figures, (iin, integ["isum"]), (iin, held["isum"]))
+        params = parameters_from(figures, (iin, integ["isum"]), integ["vsum"])
     except ValueError as error:
         raise BenchError(str(error)) from None
-    held_bend = path_bend(iin, held["isum"], "path_sweep")[2]
+    held_offset, held_gain, held_bend = path_bend(iin, held["isum"], "path_sweep")
     sum_level = integ["vsum"]
 
     # RESISTOR NOISE CHECK
@@ -302,6 +300,8 @@ def model_run(run, header, netlist, root, vddd, temperature, conversions):
     for name, unit, scale, _, _ in model.PARAMETER_TABLE:
         print(f"param_{name}_{unit.replace('/', '_per_').lower()} = {getattr(params, name) * scale:.6g}")
     print(f"bend_worst_na = {np.max(np.abs(params.bend)) * 1e9:.4f}")
+    print(f"offset_held_diff_na = {(params.offset - held_offset) * 1e9:.4f}")
+    print(f"gain_held_diff = {params.gain - held_gain:.3e}")
     print(f"bend_held_diff_na = {np.max(np.abs(params.bend - held_bend)) * 1e9:.4f}")
     print(f"sum_level_min_mv = {np.min(sum_level) * 1e3:.4f}")
     print(f"sum_level_max_mv = {np.max(sum_level) * 1e3:.4f}")

@@ -297,31 +297,36 @@ FIGURES = {
 SWEEP_IIN = np.linspace(-0.3e-6, 10.4e-6, 108)
 
 
+SUM_LEVEL = np.full(SWEEP_IIN.size, 0.2e-3)
+
+
 def test_integrator_sweep_sets_gain_and_offset():
     isum = 0.2497 * SWEEP_IIN - 5.86e-9
-    params = model_bench.parameters_from(FIGURES, (SWEEP_IIN, isum), (SWEEP_IIN, isum + 0.1e-9))
+    params = model_bench.parameters_from(FIGURES, (SWEEP_IIN, isum), SUM_LEVEL)
     assert params.gain == pytest.approx(0.2497, abs=1e-9)
     assert params.offset == pytest.approx(-5.86e-9, abs=1e-15)
     assert np.max(np.abs(params.bend)) < 1e-15
 
 
-def test_integrator_sweep_must_agree_with_held_sweep():
+@pytest.mark.parametrize("level", [6e-3, -6e-3])
+def test_integrator_must_hold_sum(level):
     isum = 0.2497 * SWEEP_IIN - 5.86e-9
-    with pytest.raises(model_bench.BenchError, match="disagrees"):
-        model_bench.parameters_from(FIGURES, (SWEEP_IIN, isum), (SWEEP_IIN, isum + 1e-9))
-    with pytest.raises(model_bench.BenchError, match="disagrees"):
-        model_bench.parameters_from(FIGURES, (SWEEP_IIN, isum + 1e-9), (SWEEP_IIN, isum))
-    with pytest.raises(model_bench.BenchError, match="disagrees"):
-        model_bench.parameters_from(FIGURES, (SWEEP_IIN, isum), (SWEEP_IIN, 1.001 * isum))
+    sum_level = SUM_LEVEL.copy()
+    sum_level[50] = level
+    with pytest.raises(model_bench.BenchError, match="holds SUM"):
+        model_bench.parameters_from(FIGURES, (SWEEP_IIN, isum), sum_level)
+
+
+def test_integrator_sweep_must_cover_range():
+    isum = 0.2497 * SWEEP_IIN - 5.86e-9
     with pytest.raises(model_bench.BenchError, match="cover"):
-        model_bench.parameters_from(FIGURES, (SWEEP_IIN[5:], isum[5:]), (SWEEP_IIN, isum))
+        model_bench.parameters_from(FIGURES, (SWEEP_IIN[5:], isum[5:]), SUM_LEVEL[5:])
 
 
 def test_injection_sign():
     # OUT stepping down by one count's voltage is one count of charge into SUM.
     figures = dict(FIGURES, inject={"step_start_mv": -3.125, "step_rundown_mv": 0.0})
-    sweep = (SWEEP_IIN, 0.25 * SWEEP_IIN)
-    params = model_bench.parameters_from(figures, sweep, sweep)
+    params = model_bench.parameters_from(figures, (SWEEP_IIN, 0.25 * SWEEP_IIN), SUM_LEVEL)
     assert model.count_exact(params, 5e-6) == pytest.approx(129.0)
 
 

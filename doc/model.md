@@ -29,7 +29,7 @@ Each parameter comes from a block bench at the model's own corner, with ocb2 and
 | td | ns | `model_comp_noise` | + decision behind its edge, reads high |
 | Tclk | ns | bench clock | 100 ns |
 
-`model_path_integ` sweeps the input with SUM at the integrator's own virtual ground: the op-amp holds it at VCM plus its offset through the closed reset switch, with the rundown's drain, the comparator and the chain's wire loads on SUM and OUT. The offset is read at SUM, so Ioff is not divided by the gain again. `model_path_sweep` repeats the sweep with SUM held by a source at VCM, as path_dc does, and the bench stops if the two disagree by more than 0.2 nA at zero input or 2e-5 in gain. It prints the largest difference between the two bends (`bend_held_diff_na`) and how far the integrator holds SUM above VCM over the sweep (`sum_level_min_mv`, `sum_level_max_mv`).
+`model_path_integ` sweeps the input with SUM at the integrator's own virtual ground: the op-amp holds it at VCM plus its offset through the closed reset switch, with the rundown's drain, the comparator and the chain's wire loads on SUM and OUT. The offset is read at SUM, so Ioff is not divided by the gain again. The bench stops if the integrator lets SUM stray more than 5 mV from VCM anywhere in the sweep. `model_path_sweep` repeats the sweep with SUM held by a source at VCM, as path_dc does, and the bench prints how far the two differ at zero input, in gain and in bend (`offset_held_diff_na`, `gain_held_diff`, `bend_held_diff_na`), and where the integrator holds SUM (`sum_level_min_mv`, `sum_level_max_mv`). In a healthy path the two agree, because the path's output resistance is high; under the planted mirror4 fault they do not, which is why the model takes the integrator's sweep.
 
 `model_inject` runs the chain without the logic and with no input, and drives the reset, signal and rundown switches through the chain's kit cells at the edges of a shortened frame. Qinj is -Cf times the sum of two steps of OUT, each taken between straight lines fitted to OUT on either side of an edge:
 
@@ -111,12 +111,15 @@ The noise splits into 0.030 to 0.031 LSB from the front end, 0.012 LSB from the 
 
 ## Planted fault
 
-The fault `tests/faults/mirror4_cascode_diode_short.patch` sizes mirror4's cascode gate diode (xmpcd) 1 um long in place of 4 um, in the schematic and in the layout script alike, so LVS still matches, and `make layout` redraws the block. The cascode gate then sits higher and leaves the 4:1 units too little Vsd near full scale, so the path bends. On a patched copy of the project, with ocb2 and mirror4 extracted from its layouts (these runs had the drawing patched, and the schematic line was added to the patch afterwards, which the extracted chain does not read):
+The fault `tests/faults/mirror4_cascode_diode_short.patch` sizes mirror4's cascode gate diode (xmpcd) 1 um long in place of 4 um, in the schematic and in the layout script alike, so LVS still matches, and `make layout` redraws the block. The cascode gate then sits higher and leaves the 4:1 units too little Vsd near full scale, so the path bends. It is aimed at `inl_model_tt`, a project row with the specification's 0.5 LSB at tt alone, so that catching it costs one model run. The locked `inl_model` row still judges every corner.
+
+On a patched copy of the project, with ocb2 and mirror4 extracted from its layouts:
 
 | Run | Corner | Figure |
 |---|---|---|
-| `signoff sim signoff/coqslope.toml model` | tt | INL 0.832 LSB, row inl_model missed; model and transistors both read 127 at 5 uA |
+| `signoff sim signoff/coqslope.toml model` | tt | INL 0.835 LSB, rows inl_model and inl_model_tt missed; bend 8.08 nA at worst against 0.84 nA unpatched |
+| same run | tt | count_diff 0.115 and 0.128 count at 5 and 9 uA, codes 127 and 228 from both model and transistors |
 | `signoff sim signoff/coqslope.toml path_dc` | ss_cold | path INL 0.561 % FS (1.44 LSB) |
 | `signoff sim signoff/coqslope.toml path_dc` | ff_hot_lv | path INL 0.320 % FS (0.82 LSB) |
 
-The model bench with the fault was run at tt only. The path INL at ss_cold and ff_hot_lv implies a model INL near 1.4 and 0.8 LSB there. The fault also fails the current-path INL rows. Because a fault reruns its row at every corner, this one costs five model runs in CI, about 60 CPU-minutes, most of it in the transistor conversions.
+The path_dc runs are from an earlier copy of the model bench, on the same patch. The model follows the faulty path, so count_diff stays small under the fault, as it should: it checks the model against the transistors, not the design against the specification. The fault also fails the current-path INL rows. Under the fault the integrator's sweep and the held sweep differ by 2.5e-5 in gain, because the cascode no longer isolates the units from SUM's level.
