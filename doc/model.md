@@ -122,4 +122,4 @@ On a patched copy of the project, with ocb2 and mirror4 extracted from its layou
 | `signoff sim signoff/coqslope.toml path_dc` | ss_cold | path INL 0.561 % FS (1.44 LSB) |
 | `signoff sim signoff/coqslope.toml path_dc` | ff_hot_lv | path INL 0.320 % FS (0.82 LSB) |
 
-The path_dc runs are from an earlier copy of the model bench, on the same patch. The model follows the faulty path, so count_diff stays small under the fault, as it should: it checks the model against the transistors, not the design against the specification. The fault also fails the current-path INL rows. Under the fault the integrator's sweep and the held sweep differ by 2.5e-5 in gain, because the cascode no longer isolates the units from SUM's level.
+The two path_dc figures were taken on the same patch before the model bench changed, and the path itself has not changed since. The model follows the faulty path, so count_diff stays small under the fault, as it should: it checks the model against the transistors, not the design against the specification. The fault also fails the current-path INL rows. Under the fault the integrator's sweep and the held sweep differ by 2.5e-5 in gain, because the cascode no longer isolates the units from SUM's level.
