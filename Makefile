@@ -90,7 +90,7 @@ LONG_RUNS := wake3 overrange clock_stopped
 long: $(LONG_RUNS)
 
 $(LONG_RUNS): build layout
-	signoff sim runs/long.toml $@ --samples 0 | tee runs/$@.log
+	signoff sim runs/long.toml $@ --samples 0 -j 2 | tee runs/$@.log
 
 # CROSSINGS
 # The shortest bench of each block once at the crossings of the specification's
