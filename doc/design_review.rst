@@ -41,7 +41,7 @@ The plan of the macro was reviewed before any circuit was drawn. Reviewers who h
      - DUMP up to VCM + 0.3 V pushes mirror4's PMOS cascode out of saturation while dumped, and it returns charge at each integrate start.
      - moderate
      - DUMP is 0.6 VDDA from its own divider of 20 kohm source resistance, 0.16 to 0.2 V below VCM (bias block, schematic).
-     - path_dc, conv
+     - rows dump_level, dump_gain_shift and dump_offset_shift (path_dc), conv
    * - R7
      - Frame 0 started 5.1 to 5.3 us after release, later than the wake-up row allows.
      - moderate
@@ -277,3 +277,58 @@ For mismatch, the reference diode and the rundown sink became strings of stacked
      - wake and the project's row wake_low at the five corners
 
 Cases that held: DEC polarity, a decision 7 to 15 ns after the comparator clock rises, the latch pair saturated at the five corners, a kick of 1.2 to 1.85 mV on OUT and 0.18 to 0.32 mV on VCM, power-down with ap and an at VDDA and 0.16 nA in the comparator, the rundown current 1.2494 to 1.2503 uA over the corners, the rundown cascode with 0.47 V of Vds at ss_cold, path INL 0.016 to 0.062 % FS at the five corners and a conversion at 5 uA at tt of 128 (schematic).
+
+Review of the built macro
+-------------------------
+
+The macro as signed off, with every row met at the five corners on the extracted ocb2 and mirror4, the model, the reset test and the logic flow, was reviewed by reading its netlists, benches, model and layout scripts and the files of a whole CI run, by runs outside the project's benches, and by a reviewer who had no part in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The model's agreement row could not fail. With a gain of 0.25, a rundown of 1.25 uA and every other term zero, the model reads 128 at 5 uA, and the transistors read 127 to 129 over the five corners, so model_agree passed with no block parameters at all. With the planted mirror4 fault the path bends to 0.83 LSB and both still read 127. DNL and missing codes came from an ideal quantizer and a bend sampled every 0.1 uA, so they were met by construction, and the path sweep held SUM with an ideal source.
+     - serious
+     - The model's own conversion measures the rundown's length as an unrounded count, and a row of the project's own holds the model's unrounded count within 0.3 count of the transistors' at 5 and 9 uA at the five corners. The bend is taken with the real integrator holding SUM, and each effect that the model leaves out is given with its size in the model note.
+     - count_diff rows at the five corners, 5 and 9 uA
+   * - B2
+     - The statement that the extracted chain reads 1.5 times the schematic's mismatch rested on 9 and 8 samples (F = 2.7, p about 0.1), while extraction changes no matched area and the kit's threshold mismatch does not depend on the number of fingers. The budget left out quantization (0.29 code rms) and was taken on the 2 uA front end, and the 30-sample sigma of 1.45 codes has a 95 % interval of 1.15 to 1.95.
+     - serious
+     - The statement is withdrawn. path_dc runs 100 mismatch samples on both netlists, the budget is recomputed at 3 uA with quantization, and 100 conversion samples run outside CI.
+     - ``make mismatch`` (100 samples); path_dc sigma rows
+   * - B3
+     - CI took 53 to 81 minutes against 30. The XSPICE devices force trtol to 1 in every chain deck, and the accepted time points grow by 66 to 196 per decision, so a 9 uA frame at ff_hot is two thirds decisions. One frame at tt and 9 uA took 49,223 points and 247 s, and with xtrtol=7 it took 21,777 points and 102 s for the same code, with OUT 1 mV higher at the end of integration.
+     - serious
+     - The transient settings are chosen against a tight-tolerance reference and kept only where codes and unrounded counts do not move.
+     - the settings table of the transient settings note; CI time in the README
+   * - B4
+     - The planted mirror4 fault was aimed at inl_model, so it reran the whole model bench (eleven block decks and a frame, 10 to 14 CPU-minutes) at five corners, about 25 minutes of CI on two cores, while tt alone catches it.
+     - moderate
+     - A row of the project's own on model.inl_lsb at tt with the specification's limit, and the fault aimed at it.
+     - the planted mirror4 fault
+   * - B5
+     - path_dc printed the path's gain and offset with mirror4's output held at the low end of the DUMP window (VCM - 0.3 V), but no row judged them, and no bench printed where DUMP sits.
+     - minor
+     - path_dc prints the gain and offset at VCM - 0.3 V against those at VCM, and DUMP's level below VCM with nothing dumped. Rows of the project's own hold DUMP between 0.05 and 0.3 V below VCM (2.5 uA dumped through the divider's 20 kohm raises it by 50 mV), the gain within 0.15 % (0.38 code at 10 uA) and the offset within 3 nA (0.31 code) across the window. At the five corners DUMP sits 0.160 to 0.196 V below VCM, and across the window the gain moves by -0.055 to +0.091 % (ff_hot_lv) and the offset by +0.14 to +1.98 nA (ss_cold), the same with VHOLD at 0.30 and 0.45 V (``signoff sim`` of path_dc, extracted ocb2 and mirror4). With the output held at VCM + 0.3 V instead, the gain moves by -5.6 % at ss_cold and -17 % at ff_hot_lv and the offset by -9.7 and -20 nA (a copy of path_dc, extracted mirror4). A DUMP above VCM fails dump_level, and a cascode that leaves saturation inside the window moves the other two figures well past their limits.
+     - rows dump_level, dump_gain_shift and dump_offset_shift at the five corners
+   * - B6
+     - opamp_loop left SUM without mirror4's and rundown's drains and without the chain's wire loads on SUM and OUT.
+     - minor
+     - The bench carries the front end at 5 uA, mirror4 and the rundown sink, biased and steered as in the chain in both phases (integrating and rundown), with the chain's wire loads. The blocks' own current into SUM is taken by the bench's hold current, so OUT sits at each of its three levels. The worst margin moved from 63.5 to 62.5 degrees, at ff_hot (``signoff sim`` of opamp_loop at the five corners, extracted ocb2 and mirror4).
+     - opamp_pm at the five corners
+   * - B7
+     - The noise estimate takes the rundown's term at mid-scale, where it is smaller than at full scale.
+     - minor
+     - Not built yet. The term is to be taken at full scale.
+     - noise_model (a stretch row, which gates nothing)
+   * - B8
+     - The long runs that cover R4, R5 and R13 (wake3, overrange and clock_stopped) were last run on an earlier design.
+     - minor
+     - Run again on the present design (extracted ocb2 and mirror4, xtrtol=7) at the five corners, each printing the unrounded counts beside the codes. The first frame after power-down at 9 uA reads the same code as the third at four corners and 2 codes high at ff_hot_lv (the limit), where its unrounded count is only 0.25 count above the third's. With xtrtol=1 (``signoff sim runs/long.toml wake3 --at xtrtol=1`` at ff_hot_lv) that frame reads 232 for the same count (231.41), so one of the two codes comes from the transient settings and one from a decision about one count late in the first frame, which the count does not see. The first frame after a power-down through a stopped clock reads the same code as the next at every corner. The 5 uA frame after a 10.5 uA frame is 0 to 1 code off ideal at four corners and 4 codes low at ff_hot_lv (the limit), where the rundown stopped with OUT 10 mV below VCM. At ff_hot the 10.5 uA frame itself read 21, where 255 with OVR is due, because the comparator tripped with OUT 875 mV below VCM. With xtrtol=1 (``signoff sim runs/long.toml overrange --at xtrtol=1`` at those two corners) the over-range frame at ff_hot reads 255 and the next 129, and the 5 uA frame at ff_hot_lv reads 129 (count 128.91), so both wrong decisions come from the transient settings and not from the circuit.
+     - ``make wake3`` (row wake_third_frame), ``make overrange`` (overrange_recovery) and ``make clock_stopped`` (clock_stopped_wake), each log under runs/
