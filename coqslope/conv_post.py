@@ -22,10 +22,14 @@ def frame_counts(path, vdd, tclk=TCLK, level=0.0):
 
 
 def print_counts(counts):
-    """Each frame's count; a frame without one (see rundown_counts) prints nothing."""
+    """The count of every rundown that the run holds, numbered from 0.
+
+    A frame cut by power-down still starts its rundown, so these numbers need not be
+    those of the codes. A rundown without a count (see rundown_counts) prints nothing.
+    """
     for index, count in enumerate(counts):
         if count is not None:
-            print(f"frame{index}_count = {count:.4f}")
+            print(f"rundown{index}_count = {count:.4f}")
 
 
 def ideal_code(current):

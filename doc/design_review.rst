@@ -325,8 +325,8 @@ The macro as signed off, with every row met at the five corners on the extracted
    * - B7
      - The noise estimate takes the rundown's term at mid-scale, where it is smaller than at full scale.
      - minor
-     - Not built yet. The term is to be taken at full scale.
-     - noise_model (a stretch row, which gates nothing)
+     - The model bench prints the noise at full scale beside the mid-scale figure that the row judges: the front end's noise at 10 uA (a second .noise run of the same deck) and the rundown's through a window of 256 clock periods. At tt the estimate is 0.073 LSB rms at mid-scale and 0.078 LSB rms at full scale, the rundown's term rising from 0.012 to 0.019 LSB (``signoff sim`` of the model bench, extracted ocb2 and mirror4).
+     - noise_model (a stretch row, which gates nothing); noise_fs_lsb printed beside it
    * - B8
      - The long runs that cover R4, R5 and R13 (wake3, overrange and clock_stopped) were last run on an earlier design.
      - minor
