@@ -113,6 +113,34 @@ crossings: build layout
 		tail -n +2 $(CROSSINGS_OUT)/$$bench/spec/values.csv >> runs/crossings.values.csv || status=1; \
 	done; exit $$status
 
+# TRANSIENT SETTINGS
+# Conversions and wake-ups at the locked corners under each transient setting, beside
+# a reference at reltol 1e-4 with trtol held at 1. The table of codes, counts and run
+# times closes the log, and a run that fails is listed there rather than stopping the rest.
+SETTINGS_CORNERS := tt,ss_cold,ff_hot,ss_cold_hv,ff_hot_lv
+SETTINGS_OUT ?= build/signoff/settings
+SETTINGS_CONV := conv --at iin=2.5u,5u,9u --samples 0 -j 3
+SETTINGS_WAKE := wake --corner $(SETTINGS_CORNERS) --at iin=2.5u,9u --samples 0 -j 3
+
+.PHONY: settings
+
+settings: build layout
+	( status=0; \
+	signoff sim runs/settings_ref.toml $(SETTINGS_CONV) --corner $(SETTINGS_CORNERS) --at xtrtol=1 --at klu=0 \
+		--out $(SETTINGS_OUT)/reference/conv || status=1; \
+	signoff sim runs/settings.toml $(SETTINGS_CONV) --corner $(SETTINGS_CORNERS) --at xtrtol=1 --at klu=0 \
+		--out $(SETTINGS_OUT)/xtrtol1/conv || status=1; \
+	signoff sim runs/settings.toml $(SETTINGS_CONV) --corner $(SETTINGS_CORNERS) --at xtrtol=7 --at klu=0 \
+		--out $(SETTINGS_OUT)/xtrtol7/conv || status=1; \
+	signoff sim runs/settings.toml $(SETTINGS_CONV) --corner tt --at xtrtol=7 --at klu=1 \
+		--out $(SETTINGS_OUT)/xtrtol7_klu/conv || status=1; \
+	signoff sim runs/settings_ref.toml $(SETTINGS_WAKE) --at xtrtol=1 --at klu=0 \
+		--out $(SETTINGS_OUT)/reference/wake || status=1; \
+	signoff sim runs/settings.toml $(SETTINGS_WAKE) --at xtrtol=7 --at klu=0 \
+		--out $(SETTINGS_OUT)/xtrtol7/wake || status=1; \
+	python3 -m coqslope.settings_table $(SETTINGS_OUT) || status=1; \
+	exit $$status ) 2>&1 | tee runs/settings.log
+
 # DATASHEET PLOTS
 # The figures of the datasheet, from one configuration's signoff output. The model's
 # figures need its bench, so PLOT_FIGURES can name a subset (rin, wake, model).
