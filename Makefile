@@ -132,10 +132,14 @@ settings: build layout
 		--out $(SETTINGS_OUT)/xtrtol1/conv || status=1; \
 	signoff sim runs/settings.toml $(SETTINGS_CONV) --corner $(SETTINGS_CORNERS) --at xtrtol=7 --at klu=0 \
 		--out $(SETTINGS_OUT)/xtrtol7/conv || status=1; \
+	signoff sim runs/settings.toml $(SETTINGS_CONV) --corner tt --at xtrtol=1 --at klu=1 \
+		--out $(SETTINGS_OUT)/xtrtol1_klu/conv || status=1; \
 	signoff sim runs/settings.toml $(SETTINGS_CONV) --corner tt --at xtrtol=7 --at klu=1 \
 		--out $(SETTINGS_OUT)/xtrtol7_klu/conv || status=1; \
 	signoff sim runs/settings_ref.toml $(SETTINGS_WAKE) --at xtrtol=1 --at klu=0 \
 		--out $(SETTINGS_OUT)/reference/wake || status=1; \
+	signoff sim runs/settings.toml $(SETTINGS_WAKE) --at xtrtol=1 --at klu=0 \
+		--out $(SETTINGS_OUT)/xtrtol1/wake || status=1; \
 	signoff sim runs/settings.toml $(SETTINGS_WAKE) --at xtrtol=7 --at klu=0 \
 		--out $(SETTINGS_OUT)/xtrtol7/wake || status=1; \
 	python3 -m coqslope.settings_table $(SETTINGS_OUT) || status=1; \

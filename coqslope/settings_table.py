@@ -7,6 +7,7 @@ from pathlib import Path
 SETTINGS = {
     "reference": "reltol 1e-4, xtrtol 1",
     "xtrtol1": "xtrtol 1",
+    "xtrtol1_klu": "xtrtol 1, KLU",
     "xtrtol7": "xtrtol 7",
     "xtrtol7_klu": "xtrtol 7, KLU",
 }
