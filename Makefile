@@ -69,17 +69,45 @@ check: build test layout
 	done; exit $$status
 
 # MISMATCH RUN
-# 30 samples of one conversion at 5 uA at the typical corner, on a seed other than
+# 100 samples of one conversion at 5 uA at the typical corner, on a seed other than
 # CI's. The log and the per-sample values are the record, kept even when the row fails.
 MISMATCH_OUT ?= build/signoff/coqslope-mismatch
 
 .PHONY: mismatch
 
 mismatch: build layout
-	signoff sim runs/mismatch.toml conv --corner tt --at iin=5u --samples 30 --seed 7 -j 3 \
+	signoff sim runs/mismatch.toml conv --corner tt --at iin=5u --samples 100 --seed 7 -j 2 \
 		--out $(MISMATCH_OUT) | tee runs/mismatch.log; status=$$?; \
 		cp $(MISMATCH_OUT)/spec/values.csv runs/mismatch.values.csv || status=1; \
 		exit $$status
+
+# BLOCK MISMATCH RUNS
+# The current path at 5 uA with ocb2 and mirror4 extracted and as schematics. Extraction
+# renumbers their devices, so the same seed draws them anew. The hold pin stays at the
+# deck's 0.35 V, so the rows at the ends of its range add no runs. The second run goes
+# ahead when the first misses its row.
+MISMATCH_SAMPLES ?= 100
+MISMATCH_PATH_OUT ?= build/signoff/coqslope-mismatch-path
+
+.PHONY: mismatch-path
+
+mismatch-path: build layout
+	status=0; \
+	signoff sim runs/mismatch.toml path_dc --corner tt --at vhold=0.35 --samples $(MISMATCH_SAMPLES) --seed 7 -j 2 \
+		--out $(MISMATCH_PATH_OUT)/extracted | tee runs/mismatch_path_extracted.log || status=1; \
+	signoff sim runs/mismatch.toml path_dc --corner tt --at vhold=0.35 --samples $(MISMATCH_SAMPLES) --seed 7 -j 2 \
+		--schematic --out $(MISMATCH_PATH_OUT)/schematic | tee runs/mismatch_path_schematic.log || status=1; \
+	exit $$status
+
+# The rundown ratio and the level after reset take about a second a sample. The
+# threshold bench takes nearly two minutes a sample and is left to its 30-sample line.
+MISMATCH_BLOCKS_OUT ?= build/signoff/coqslope-mismatch-blocks
+
+.PHONY: mismatch-blocks
+
+mismatch-blocks: build layout
+	signoff sim runs/mismatch.toml rundown_ratio opamp_offset --corner tt --samples $(MISMATCH_SAMPLES) \
+		--seed 7 -j 2 --out $(MISMATCH_BLOCKS_OUT) | tee runs/mismatch_blocks.log
 
 # LONG RUNS
 # Runs too long for CI, at every corner; each log under runs/ is the record.
