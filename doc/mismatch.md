@@ -66,7 +66,7 @@ The path bench also prints the gain and the offset at zero input. Over the 30 ex
 
 An earlier version of this note said that the extracted chain reads about 1.5 times the schematic's mismatch. That claim is withdrawn. It rested on one pair of short path_dc runs, made with M2/M3 at 1.5 times their area: 1.42 codes over 9 samples with ocb2 and mirror4 extracted, against 0.865 codes over 8 samples on the schematic. The ratio of the variances is F = 2.7 on 8 and 7 degrees of freedom, which two equal sigmas exceed with a probability of 0.10, and the 95 % intervals (0.96 to 2.72 and 0.57 to 1.76 codes) overlap over most of their width. The conversion's 1.45 codes over 30 samples seemed to agree with it only because the budget it was held against left out quantization and was taken on the 2 uA front end.
 
-Nor is there a mechanism for such a gap. The extracted ocb2 and mirror4 keep the gate area of every matched group of the schematic, split into fingers:
+Area offers no mechanism for such a gap either. The extracted ocb2 and mirror4 keep the gate area of every matched group of the schematic, split into fingers:
 
 | Group | Gate | Schematic | Extracted |
 |---|---|---|---|
