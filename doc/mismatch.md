@@ -40,8 +40,7 @@ The present front end biases M1 at I = 3 uA, so at 5 uA in M2/M3 and the 4:1 uni
 | Line | Figure | Run | Samples | Sigma (codes) | 95 % interval |
 |---|---|---|---|---|---|
 | Current path (ocb2, mirror4, bias) | `path_dc.isum_5u_codes` | extracted, `runs/mismatch_path_extracted.log` | 30 | 1.38 | 1.10 to 1.85 |
-| Current path | `path_dc.isum_5u_codes` | schematic, `runs/mismatch_path_schematic.log` | 20 | 0.95 | 0.73 to 1.39 |
-| Current path | `path_dc.isum_5u_codes` | schematic, earlier run | 30 | 0.98 | 0.78 to 1.32 |
+| Current path | `path_dc.isum_5u_codes` | schematic, `runs/mismatch_path_schematic.log` | 30 | 0.98 | 0.78 to 1.32 |
 | Rundown 1:8 | `rundown_ratio.ird_codes` | `runs/mismatch_blocks.log` | 100 | 0.45 | 0.40 to 0.53 |
 | Op-amp level after reset | `opamp_offset.vos_codes` | `runs/mismatch_blocks.log` | 100 | 0.28 | 0.25 to 0.32 |
 | Comparator threshold | `comp_threshold.vth_codes` | commit 166257c | 30 | 0.31 | 0.25 to 0.42 |
@@ -54,7 +53,7 @@ The present front end biases M1 at I = 3 uA, so at 5 uA in M2/M3 and the 4:1 uni
 | Conversion, code | `conv.code` | `runs/mismatch.log` | 100 | 1.41 | 1.24 to 1.64 |
 | Conversion, analog part | code less quantization | `runs/mismatch.log` | 100 | 1.38 | 1.21 to 1.60 |
 
-The runs are `make mismatch` for the conversion, `make mismatch-blocks` for the rundown and the op-amp level (`signoff sim runs/mismatch.toml rundown_ratio opamp_offset --corner tt --samples 100 --seed 7 -j 2`), and for the extracted path `signoff sim runs/mismatch.toml path_dc --corner tt --at vhold=0.35 --samples 30 --seed 7 -j 2`, the first half of `make mismatch-path` with 30 samples. The new schematic path is the same command with `--schematic --samples 20`. The earlier schematic line comes from `signoff sim runs/mismatch.toml path_dc --corner tt --samples 30 --seed 7 --schematic` on the present design, whose log was not kept.
+The runs are `make mismatch` for the conversion, `make mismatch-blocks` for the rundown and the op-amp level (`signoff sim runs/mismatch.toml rundown_ratio opamp_offset --corner tt --samples 100 --seed 7 -j 2`), and for the extracted path `signoff sim runs/mismatch.toml path_dc --corner tt --at vhold=0.35 --samples 30 --seed 7 -j 2`, the first half of `make mismatch-path` with 30 samples. The schematic path is the same command with `--schematic`. It repeats the 0.98 codes of an earlier schematic run on the same seed, whose log was not kept.
 
 The first 30 samples of the block run repeat the lines of commit 166257c exactly (0.35 and 0.25 codes), because the blocks and the seed are the same. Over 100 samples the rundown reads 0.45 codes and misses its budget row of 0.4 codes (`rundown_sigma`), and the op-amp level reads 0.28 codes against 0.3. The comparator line stays at 30 samples, because one threshold deck takes about 110 s of one core (the model bench's run at tt), and 100 samples would hold both cores for about 90 minutes.
 
@@ -80,7 +79,7 @@ Area offers no mechanism for such a gap either. The extracted ocb2 and mirror4 k
 
 The kit draws one threshold shift per device, with a sigma proportional to 1/sqrt(W L), and has no other mismatch term for the four device types used here. Fingers of width W/n therefore average to the sigma of one device of width W. No instance carries `m=`, so no two devices share a draw.
 
-Over 30 samples on seed 7 with ocb2 and mirror4 extracted the path reads 1.38 codes (1.10 to 1.85), against 0.98 codes (0.78 to 1.32) over 30 samples on the schematic. The ratio of the variances is F = 1.98 on 29 and 29 degrees of freedom, which two equal sigmas exceed with a probability of 0.035, or 0.07 for a difference either way. The new samples therefore leave the question open rather than settle it, and since the matched areas are the same, a true difference would have to come from something other than area. The schematic run's log was not kept. A new schematic run over 20 samples (`runs/mismatch_path_schematic.log`) reads 0.95 codes (0.73 to 1.39), and against it the extracted path gives F = 2.09 on 29 and 19 degrees of freedom, p = 0.10 for a difference either way. The two netlists agree in the gain, whose sigma is 0.00085 extracted and 0.00078 on the schematic (p = 0.67), and differ more in the offset at zero input, 9.3 nA against 5.9 nA (F = 2.5, p = 0.04). If extraction moves anything, it is the bias source against the cancel sink rather than the ratio devices, and that is where a longer pair of runs should look. The 100-sample runs on both netlists (`make mismatch-path`) were not made, because one path_dc deck takes about 92 s of one core, so the pair would hold both cores for about two and a half hours, and the conversion run held them for the first 98 minutes of the time available.
+Over 30 samples on seed 7 with ocb2 and mirror4 extracted the path reads 1.38 codes (1.10 to 1.85), against 0.98 codes (0.78 to 1.32) over 30 samples on the schematic. The ratio of the variances is F = 1.99 on 29 and 29 degrees of freedom, which two equal sigmas exceed with a probability of 0.035, or 0.07 for a difference either way. The new samples therefore leave the question open rather than settle it, and since the matched areas are the same, a true difference would have to come from something other than area. The two netlists agree in the gain, whose sigma is 0.00085 extracted and 0.00081 on the schematic (F = 1.11, p = 0.78), and differ in the offset at zero input, 9.3 nA against 6.0 nA (F = 2.44, p = 0.02 for a difference either way). If extraction moves anything, it is the bias source against the cancel sink rather than the ratio devices, and that is where a longer pair of runs should look. The 100-sample runs on both netlists (`make mismatch-path`) were not made, because one path_dc deck takes about 92 s of one core, so the pair would hold both cores for about two and a half hours, and the conversion run held them for the first 98 minutes of the time available.
 
 ## What the front end may take
 
