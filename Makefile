@@ -87,15 +87,16 @@ mismatch: build layout
 # deck's 0.35 V, so the rows at the ends of its range add no runs. The second run goes
 # ahead when the first misses its row.
 MISMATCH_SAMPLES ?= 100
+MISMATCH_JOBS ?= 2
 MISMATCH_PATH_OUT ?= build/signoff/coqslope-mismatch-path
 
 .PHONY: mismatch-path
 
 mismatch-path: build layout
 	status=0; \
-	signoff sim runs/mismatch.toml path_dc --corner tt --at vhold=0.35 --samples $(MISMATCH_SAMPLES) --seed 7 -j 2 \
+	signoff sim runs/mismatch.toml path_dc --corner tt --at vhold=0.35 --samples $(MISMATCH_SAMPLES) --seed 7 -j $(MISMATCH_JOBS) \
 		--out $(MISMATCH_PATH_OUT)/extracted | tee runs/mismatch_path_extracted.log || status=1; \
-	signoff sim runs/mismatch.toml path_dc --corner tt --at vhold=0.35 --samples $(MISMATCH_SAMPLES) --seed 7 -j 2 \
+	signoff sim runs/mismatch.toml path_dc --corner tt --at vhold=0.35 --samples $(MISMATCH_SAMPLES) --seed 7 -j $(MISMATCH_JOBS) \
 		--schematic --out $(MISMATCH_PATH_OUT)/schematic | tee runs/mismatch_path_schematic.log || status=1; \
 	exit $$status
 
@@ -164,12 +165,18 @@ settings: build layout
 		--out $(SETTINGS_OUT)/xtrtol1_klu/conv || status=1; \
 	signoff sim runs/settings.toml $(SETTINGS_CONV) --corner tt --at xtrtol=7 --at klu=1 \
 		--out $(SETTINGS_OUT)/xtrtol7_klu/conv || status=1; \
+	signoff sim runs/settings.toml $(SETTINGS_CONV) --corner $(SETTINGS_CORNERS) --at xtrtol=3 --at klu=0 \
+		--out $(SETTINGS_OUT)/xtrtol3/conv || status=1; \
+	signoff sim runs/settings.toml $(SETTINGS_CONV) --corner $(SETTINGS_CORNERS) --at xtrtol=3 --at klu=1 \
+		--out $(SETTINGS_OUT)/xtrtol3_klu/conv || status=1; \
 	signoff sim runs/settings_ref.toml $(SETTINGS_WAKE) --at xtrtol=1 --at klu=0 \
 		--out $(SETTINGS_OUT)/reference/wake || status=1; \
 	signoff sim runs/settings.toml $(SETTINGS_WAKE) --at xtrtol=1 --at klu=0 \
 		--out $(SETTINGS_OUT)/xtrtol1/wake || status=1; \
 	signoff sim runs/settings.toml $(SETTINGS_WAKE) --at xtrtol=7 --at klu=0 \
 		--out $(SETTINGS_OUT)/xtrtol7/wake || status=1; \
+	signoff sim runs/settings.toml $(SETTINGS_WAKE) --at xtrtol=3 --at klu=0 \
+		--out $(SETTINGS_OUT)/xtrtol3/wake || status=1; \
 	python3 -m coqslope.settings_table $(SETTINGS_OUT) || status=1; \
 	exit $$status ) 2>&1 | tee runs/settings.log
 

@@ -8,6 +8,8 @@ SETTINGS = {
     "reference": "reltol 1e-4, xtrtol 1",
     "xtrtol1": "xtrtol 1",
     "xtrtol1_klu": "xtrtol 1, KLU",
+    "xtrtol3": "xtrtol 3",
+    "xtrtol3_klu": "xtrtol 3, KLU",
     "xtrtol7": "xtrtol 7",
     "xtrtol7_klu": "xtrtol 7, KLU",
 }
@@ -18,7 +20,7 @@ CORNERS = ["tt", "ss_cold", "ff_hot", "ss_cold_hv", "ff_hot_lv"]
 RUN_NAME = re.compile(r"(?P<corner>.+?)_iin_(?P<iin>[^_]+)")
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 DATA_ROWS = re.compile(r"No\. of Data Rows : (\d+)")
-FRAME = re.compile(r"frame(\d+)_(code|count)")
+FRAME = re.compile(r"(?:frame|rundown)(\d+)_(code|count)")
 
 
 def read_run(folder):

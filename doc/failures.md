@@ -187,3 +187,11 @@ The change that the figures point to is to swap M2 and M3 halfway through INTEGR
 ## Model benches: noise runs without an input
 
 The first noise decks of the model stopped before any analysis, because ngspice's `.noise` needs its input source to carry an AC value, and the electrode and reference sources had none. Both now carry `ac 1`. The resistor noise check read its resistance with a measure at 1 kHz on a one-point AC sweep, which ngspice reported as out of interval, so it now reads that point directly.
+
+## Chain decks: wrong decisions at xtrtol 7
+
+With the XSPICE devices' trtol raised from 1 to 7 (`set xtrtol=7`), a conversion took about half the time points, and at tt and ss_cold its codes and unrounded counts matched a reltol=1e-4 reference. At ff_hot_lv the conversion read 61 and 124 at 2.5 and 5 uA where the reference reads 65 and 129, the wake-up at ff_hot and 2.5 uA read 29 in both frames, and the over-range frame at ff_hot read 21 in place of 255. In each case the rundown's ramp wandered from step to step and the comparator tripped with OUT still 8 to 875 mV below VCM. None of these failed a row except conv_typ at ff_hot_lv, because the wake-up compares two wrong frames with each other. The decks run at xtrtol 3, which matched the reference in all 17 runs that have one (the transient settings note), and the long runs were made again at that setting.
+
+## Model bench: the bend check stopped the planted fault's run
+
+The first model bench with the integrator in the bend sweep stopped unless that sweep agreed with the sweep at a held SUM within 2e-5 in gain. Under the planted mirror4 fault they differ by 2.5e-5, because the starved cascode no longer isolates the units from SUM's level, so the bench stopped without measuring the model's INL, and the fault was caught only by the bench's failure. The bench now requires the integrator to hold SUM within 5 mV of VCM, takes the path from the integrator's sweep, and prints the difference from the held sweep. Under the fault it reads an INL of 0.835 LSB at tt.
