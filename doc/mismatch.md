@@ -102,7 +102,9 @@ M2/M3 now run at 1.5 times the current density of the 2 uA design (W/L of 4 agai
 
 `make mismatch` runs one conversion at 5 uA at tt with 100 samples on seed 7 and ocb2 and mirror4 extracted. The rows `conv_sigma` (sigma of `conv.code` at most 1.2 codes) and `conv_code_samples` (122 to 134 codes in every sample) of `runs/mismatch.toml` judge it. The run writes `runs/mismatch.log` and keeps its `spec/values.csv` as `runs/mismatch.values.csv`, which lists each sample's code.
 
-Over 100 samples the present design reads a sigma of 1.41 codes (95 % interval 1.24 to 1.64), codes 125 to 131 and a worst error of 3 codes, so `conv_sigma` is missed and stands in `signoff/pending`, and `conv_code_samples` is met. Less quantization the sigma is 1.38 codes, and the unrounded count reads 1.32 codes. The first 30 samples read 1.46 codes, against 1.45 in the 30-sample run made before the chain decks took their present transient settings. Of those samples 28 kept their code and 2 read one code higher. The conversion without mismatch reads 127, with an unrounded count of 127.50 on the edge between two codes, where the earlier run read 128. On the front end of commit 166257c the same run read 1.03 codes over 30 samples.
+Over 100 samples the present design reads a sigma of 1.41 codes (95 % interval 1.24 to 1.64), codes 125 to 131 and a worst error of 3 codes, so `conv_sigma` is missed and stands in `signoff/pending`, and `conv_code_samples` is met. Less quantization the sigma is 1.38 codes, and the unrounded count reads 1.32 codes. The first 30 samples read 1.46 codes, against 1.45 in the earlier 30-sample run at xtrtol 1. Of those samples 28 kept their code and 2 read one code higher.
+
+This run was made at xtrtol 7, which the transient settings note later rejected, because at the ff corners it let the comparator trip with OUT below VCM. At tt none of its 101 frames shows that fault: every one has an unrounded count, and every code lies within a count of it. The first 10 samples were run again at xtrtol 3 (`signoff sim runs/mismatch.toml conv --corner tt --at iin=5u --samples 10 --seed 7 -j 2`) and read the same ten codes, with counts within 0.003 of the run at xtrtol 7, so we keep the run as the record. The conversion without mismatch reads 127 at xtrtol 7 with an unrounded count of 127.50, on the edge between two codes, and 128 at xtrtol 3 (127.498), as in the earlier run. On the front end of commit 166257c the same run read 1.03 codes over 30 samples.
 
 The analog part (1.38 codes) is above the 1.16 codes that a sigma of 1.2 leaves it. The measured figures and the change they point to are in the design failures ("Mismatch: sigma above 1.2 codes at 5 uA").
 
