@@ -305,8 +305,8 @@ The macro as signed off, with every row met at the five corners on the extracted
    * - B3
      - CI took 53 to 81 minutes against 30. The XSPICE devices force trtol to 1 in every chain deck, and the accepted time points grow by 66 to 196 per decision, so a 9 uA frame at ff_hot is two thirds decisions. One frame at tt and 9 uA took 49,223 points and 247 s, and with xtrtol=7 it took 21,777 points and 102 s for the same code, with OUT 1 mV higher at the end of integration.
      - serious
-     - The transient settings are chosen against a tight-tolerance reference and kept only where codes and unrounded counts do not move.
-     - the settings table of the transient settings note; CI time in the README
+     - The transient settings are chosen against a tight-tolerance reference (reltol 1e-4, trtol 1) and kept only where codes and unrounded counts do not move. xtrtol 7 was rejected: at ff_hot_lv the conversion read 61 and 124 in place of 65 and 129, and the wake-up at ff_hot read 29 in place of 65, because the comparator tripped with OUT below VCM. xtrtol 3 matched the reference in all 17 runs that have one, within 0.003 count, at 0.64 of the time points of trtol 1, and the chain decks run with it. KLU gave the same counts at xtrtol 3 in all 15 conversions and stays off until the wake-up has been run with it.
+     - the settings table of the transient settings note (``make settings``); CI time in the README
    * - B4
      - The planted mirror4 fault was aimed at inl_model, so it reran the whole model bench (eleven block decks and a frame, 10 to 14 CPU-minutes) at five corners, about 25 minutes of CI on two cores, while tt alone catches it.
      - moderate
