@@ -27,7 +27,7 @@ At exactly 10 uA the ideal rundown ends on the 256th count, so full scale sits a
 - Bias current I = 3 uA in the front end, cancelled at SUM by a stacked sink of I/4
 - Power-down VDDA current of 109 nA at 85 C and the fast corner (118 nA at the worst crossing), with the front end's node B held near its working level so that the first frame after release is right
 - ocb2 and mirror4 drawn by klayout.db scripts, in common centroid with dummies and guard rings, and simulated as their extracted netlists in every row of the chain
-- A converter model whose parameters come from block benches at each corner, within 0.1 LSB of INL and agreeing with the transistor conversion at mid-scale at every corner
+- A converter model whose parameters come from block benches at each corner, with the path's bend taken at the integrator's own virtual ground, and whose unrounded rundown count agrees with two transistor conversions (5 and 9 uA) at every corner
 - Control logic placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd, with positive slack at the slow and fast corners
 
 ## Results
