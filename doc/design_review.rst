@@ -300,8 +300,8 @@ The macro as signed off, with every row met at the five corners on the extracted
    * - B2
      - The statement that the extracted chain reads 1.5 times the schematic's mismatch rested on 9 and 8 samples (F = 2.7, p about 0.1), while extraction changes no matched area and the kit's threshold mismatch does not depend on the number of fingers. The budget left out quantization (0.29 code rms) and was taken on the 2 uA front end, and the 30-sample sigma of 1.45 codes has a 95 % interval of 1.15 to 1.95.
      - serious
-     - The statement is withdrawn. path_dc runs 100 mismatch samples on both netlists, the budget is recomputed at 3 uA with quantization, and 100 conversion samples run outside CI.
-     - ``make mismatch`` (100 samples); path_dc sigma rows
+     - The statement is withdrawn. path_dc ran 100 mismatch samples on both netlists: 1.37 codes extracted against 1.05 on the schematic (F = 1.73, p = 0.007), the gain alike and the offset at zero input apart, so extraction adds about 1.3 times in sigma through the bias source against the cancel sink, for a cause not yet known. The budget at 3 uA with quantization reads 1.53 codes with the extracted path and 1.25 with the schematic one, and 100 conversion samples read 1.41 codes (1.24 to 1.64), against the project's 1.2, which stays pending. The levers (M2/M3 swapped and the 4:1 units rotated during INTEGRATE) were not tried yet.
+     - ``make mismatch`` and ``make mismatch-path`` (100 samples each); rows conv_sigma and path_sigma of the mismatch configuration
    * - B3
      - CI took 53 to 81 minutes against 30. The XSPICE devices force trtol to 1 in every chain deck, and the accepted time points grow by 66 to 196 per decision, so a 9 uA frame at ff_hot is two thirds decisions. One frame at tt and 9 uA took 49,223 points and 247 s, and with xtrtol=7 it took 21,777 points and 102 s for the same code, with OUT 1 mV higher at the end of integration.
      - serious
@@ -330,5 +330,5 @@ The macro as signed off, with every row met at the five corners on the extracted
    * - B8
      - The long runs that cover R4, R5 and R13 (wake3, overrange and clock_stopped) were last run on an earlier design.
      - minor
-     - Run again on the present design (extracted ocb2 and mirror4, xtrtol=7) at the five corners, each printing the unrounded counts beside the codes. The first frame after power-down at 9 uA reads the same code as the third at four corners and 2 codes high at ff_hot_lv (the limit), where its unrounded count is only 0.25 count above the third's. With xtrtol=1 (``signoff sim runs/long.toml wake3 --at xtrtol=1`` at ff_hot_lv) that frame reads 232 for the same count (231.41), so one of the two codes comes from the transient settings and one from a decision about one count late in the first frame, which the count does not see. The first frame after a power-down through a stopped clock reads the same code as the next at every corner. The 5 uA frame after a 10.5 uA frame is 0 to 1 code off ideal at four corners and 4 codes low at ff_hot_lv (the limit), where the rundown stopped with OUT 10 mV below VCM. At ff_hot the 10.5 uA frame itself read 21, where 255 with OVR is due, because the comparator tripped with OUT 875 mV below VCM. With xtrtol=1 (``signoff sim runs/long.toml overrange --at xtrtol=1`` at those two corners) the over-range frame at ff_hot reads 255 and the next 129, and the 5 uA frame at ff_hot_lv reads 129 (count 128.91), so both wrong decisions come from the transient settings and not from the circuit.
+     - Run again on the present design at xtrtol 3 (extracted ocb2 and mirror4) at the five corners, with the unrounded counts beside the codes. The first frame after power-down at 9 uA reads the same code as the third at four corners and one code high at ff_hot_lv (232 against 231, counts 231.41 and 231.15). The 10.5 uA frame reads 255 with OVR at every corner, and the 5 uA frame after it is 0 to 1 code off ideal. The first frame after a power-down through a stopped clock reads the same code as the next at every corner. A first pass at xtrtol 7 had read 21 for the over-range frame at ff_hot and 124 for the next frame at ff_hot_lv, which is how the wrong decisions of that setting were first seen.
      - ``make wake3`` (row wake_third_frame), ``make overrange`` (overrange_recovery) and ``make clock_stopped`` (clock_stopped_wake), each log under runs/

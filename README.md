@@ -27,12 +27,12 @@ At exactly 10 uA the ideal rundown ends on the 256th count, so full scale sits a
 - Bias current I = 3 uA in the front end, cancelled at SUM by a stacked sink of I/4
 - Power-down VDDA current of 109 nA at 85 C and the fast corner (118 nA at the worst crossing), with the front end's node B held near its working level so that the first frame after release is right
 - ocb2 and mirror4 drawn by klayout.db scripts, in common centroid with dummies and guard rings, and simulated as their extracted netlists in every row of the chain
-- A converter model whose parameters come from block benches at each corner, with the path's bend taken at the integrator's own virtual ground, and whose unrounded rundown count agrees with two transistor conversions (5 and 9 uA) at every corner
+- A converter model whose parameters come from block benches at each corner, with the path's bend taken at the integrator's own virtual ground, and whose unrounded rundown count agrees with two transistor conversions (5 and 9 uA) within 0.14 count at every corner
 - Control logic placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd, with positive slack at the slow and fast corners
 
 ## Results
 
-Every figure below is from the CI run of commit 8c4bf1c (`.ci/run` in a fresh clone with an empty HOME, `signoff run` on each configuration, all three ending SIGNOFF PASS), with ocb2 and mirror4 simulated as their extracted netlists and the other blocks as schematics with estimated wire loads. The control logic is co-simulated. The five corners are those of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 85 C, low R and C), ss_cold_hv (ss, 1.98 V, -40 C, low R and C) and ff_hot_lv (ff, 1.62 V, 85 C, high R and C). Each figure is the worst over the inputs that the row sweeps, and the front-end figures are also the worst over VHOLD of 0.30, 0.35 and 0.45 V.
+Every figure below is from the CI run of commit 1450b13 (`.ci/run` in a fresh clone with an empty HOME, `signoff run` on each configuration, all three ending SIGNOFF PASS), with ocb2 and mirror4 simulated as their extracted netlists and the other blocks as schematics with estimated wire loads. The control logic is co-simulated. The five corners are those of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 85 C, low R and C), ss_cold_hv (ss, 1.98 V, -40 C, low R and C) and ff_hot_lv (ff, 1.62 V, 85 C, high R and C). Each figure is the worst over the inputs that the row sweeps, and the front-end figures are also the worst over VHOLD of 0.30, 0.35 and 0.45 V.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_hv | ff_hot_lv |
 |---|---|---|---|---|---|---|
@@ -43,21 +43,26 @@ Every figure below is from the CI run of commit 8c4bf1c (`.ci/run` in a fresh cl
 | Input resistance, worst to 10 kHz, 0 to 10 uA | 100 ohm (80 ohm design margin) | 35.6 ohm | 28.1 ohm | 47.9 ohm | 21.3 ohm | 57.4 ohm |
 | Current-path INL, endpoint fit | 0.1 % FS | 0.047 % | 0.049 % | 0.032 % | 0.040 % | 0.059 % |
 | Front-end loop phase margin, lower of the breaks at d and g2 | 45 deg (50 deg design margin) | 65.9 deg | 67.5 deg | 60.4 deg | 60.4 deg | 62.2 deg |
-| Integrator op-amp phase margin | 60 deg | 72.8 deg | 84.2 deg | 63.5 deg | 70.1 deg | 76.5 deg |
+| Integrator op-amp phase margin, SUM loaded as in the chain | 60 deg | 71.9 deg | 83.4 deg | 62.5 deg | 69.1 deg | 75.4 deg |
+| DUMP below VCM, and the path's gain and offset at VCM - 0.3 V against VCM | 0.05 to 0.3 V, 0.15 %, 3 nA | 0.178 V, 0.031 %, 0.16 nA | 0.160 V, -0.055 %, 1.98 nA | 0.195 V, 0.028 %, 0.14 nA | 0.196 V, 0.027 %, 0.19 nA | 0.160 V, 0.091 %, 0.38 nA |
 | Active VDDA current over a frame, worst of 2.5, 5 and 9 uA | 450 uA | 287 uA | | | | |
 | Power-down VDDA current, hold pin excluded | 200 nA | | | 109 nA | | |
 
-The design margins are rows of the project's own (`rin_margin` and `ocb_pm_margin`, and the hold-pin rows `rin_vhold` and `ocb_pm_vhold` carry the same bars), because drawing the other blocks can only add capacitance at the front end's nodes. The 2.5 uA wake-up row is also the project's own. Most of the power-down current holds the front end's node B just below its working level, so that the first frame after release is right.
+The design margins are rows of the project's own (`rin_margin` and `ocb_pm_margin`, and the hold-pin rows `rin_vhold` and `ocb_pm_vhold` carry the same bars), because drawing the other blocks can only add capacitance at the front end's nodes. The 2.5 uA wake-up row and the DUMP window's rows are also the project's own. The DUMP rows keep mirror4's cascode saturated wherever its output is steered. Most of the power-down current holds the front end's node B just below its working level, so that the first frame after release is right.
 
-The model rows come from the `model` bench, which simulates the block benches at each corner, computes the model's transfer from them and runs one transistor conversion at 5 uA beside it (`doc/model.md`):
+The model rows come from the `model` bench, which simulates the block benches at each corner, computes the model's transfer from them and runs two transistor conversions, at 5 and 9 uA, beside them (`doc/model.md`). The unrounded count is the rundown's length to the trip level in clock periods, from the transistors' OUT and from the model's charge balance:
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_hv | ff_hot_lv |
 |---|---|---|---|---|---|---|
-| INL, endpoint fit (model) | 0.5 LSB | 0.084 | 0.099 | 0.036 | 0.079 | 0.091 |
+| INL, endpoint fit (model) | 0.5 LSB | 0.085 | 0.0995 | 0.036 | 0.079 | 0.093 |
 | DNL (model) | 0.5 LSB | 0.002 | 0.002 | 0.001 | 0.002 | 0.002 |
 | Missing codes (model) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Model against the transistor conversion at 5 uA (model code, transistor code) | 1 code | 0 (128, 128) | 0 (127, 127) | 0 (129, 129) | 0 (127, 127) | 0 (129, 129) |
-| Input-referred noise, estimate from .noise (model, stretch) | 0.25 LSB rms | 0.073 | 0.068 | 0.076 | 0.058 | 0.090 |
+| Unrounded count, model less transistors, 5 uA and 9 uA (project's own) | 0.3 count | 0.112, 0.111 | 0.106, 0.107 | 0.106, 0.109 | 0.086, 0.085 | 0.138, 0.142 |
+| Input-referred noise at mid-scale, estimate from .noise (model, stretch) | 0.25 LSB rms | 0.073 | 0.068 | 0.076 | 0.058 | 0.090 |
+| Input-referred noise at full scale (model, printed only) | | 0.078 | 0.073 | 0.080 | 0.065 | 0.094 |
+
+Most of the count difference is the model's decision lag (0.09 to 0.14 count), which the transistors' count, taken where OUT crosses the trip level, does not hold. Without it the model and the transistors agree within 0.018 count at every corner and both currents.
 
 The control logic has its own rows, run once because no process corner bears on them (`doc/logic.md`):
 
@@ -74,7 +79,7 @@ Four planted faults, each a patch applied by signoff to a copy of the project, m
 | Fault | Kind | Caught by |
 |---|---|---|
 | The DUMP divider without its power-down footer (`dump_divider_without_footer.patch`) | circuit | `ipd`, 23.8 uA at ff_hot |
-| mirror4's cascode gate diode 1 um long in place of 4 um, in the schematic and the drawing (`mirror4_cascode_diode_short.patch`) | circuit, moves a model figure | `inl_model`, 0.62 to 1.44 LSB at the five corners |
+| mirror4's cascode gate diode 1 um long in place of 4 um, in the schematic and the drawing (`mirror4_cascode_diode_short.patch`) | circuit, moves a model figure | `inl_model_tt`, 0.835 LSB at tt |
 | ocb2's Cc drawn with its plates swapped (`ocb2_cc_plates_swapped.patch`) | layout | LVS of `signoff/ocb2.toml` |
 | OVR loaded from bit 7 of the rundown count in place of bit 8 (`ovr_from_bit7.patch`) | logic | `logic_bench`, 982 failures |
 
@@ -98,7 +103,7 @@ The datasheet (`doc/datasheet.md`) gives every row at each corner with the run t
 
 ## Mismatch
 
-The locked row allows 6 codes at 5 uA over the ten mismatch samples of CI, and the CI run above reads 4 codes at worst. The project also aims at a sigma of 1.2 codes over 30 samples on another seed (`make mismatch`), and misses it: the run reads 1.45 codes, codes 125 to 130 (`runs/mismatch.log`, ocb2 and mirror4 extracted). The budget by block and by device group, the comparator's kick and threshold at the five corners, and the three attempts so far are in `doc/mismatch.md` and `doc/failures.md`. The row stands in `signoff/pending` with its figure.
+The locked row allows 6 codes at 5 uA over the ten mismatch samples of CI, and the CI run above reads 4 codes at worst. The project also aims at a sigma of 1.2 codes over 100 samples on another seed (`make mismatch`), and misses it: the run reads 1.41 codes (95 % interval 1.24 to 1.64), codes 125 to 131 (`runs/mismatch.log`, ocb2 and mirror4 extracted). That run was made at xtrtol 7, before that setting was rejected, and its first ten samples read the same codes at xtrtol 3. The current path through ocb2 and mirror4 is the largest line of the budget: over 100 samples it reads 1.37 codes extracted and 1.05 codes on the schematic (`make mismatch-path`), a difference that the samples now show is real (p = 0.007) and that lies in the offset at zero input, not in the ratio devices. Its cause is not known yet. The budget, the device groups and the attempts so far are in `doc/mismatch.md` and `doc/failures.md`, and the rows stand in `signoff/pending` with their figures.
 
 ## Crossings
 
@@ -134,9 +139,20 @@ The areas, wiring and rows are from the same CI run (`signoff run signoff/ocb2.t
 
 `make sim` runs one conversion at 5 uA at the typical corner and prints its code. `make check` is what CI runs: it builds the co-simulation library, runs the measurement tests, draws the layouts and runs `signoff run` on every configuration in `signoff/`, each to its end, and fails if any did. `make reset-test` and `make flow` run the reset test and the logic flow alone, and `make plots` draws the datasheet's curves from the output of `signoff run signoff/coqslope.toml`.
 
-A whole `.ci/run` from a fresh clone of commit 8c4bf1c, with an empty HOME, took 81 minutes on 8 cores of an otherwise idle machine, against the 30 minutes aimed at. The spec check took 56 minutes, because a conversion frame takes 5 to 14 minutes on one thread with ocb2 and mirror4 extracted, and the 25 conversions, 10 wake-up runs and 5 model runs (10 to 14 CPU-minutes each) set the time. The planted faults took another 25 minutes, nearly all of it the mirror4 fault, which reruns the model bench at the five corners on the 2 cores that signoff gives a fault run. The block configurations of mirror4 and ocb2 took under a minute each.
+A whole `.ci/run` from a fresh clone of commit 1450b13, with an empty HOME, took 27.5 minutes on 8 cores of an otherwise idle machine (`/usr/bin/time`: 3.1 CPU-hours), against the 30 minutes aimed at. The spec check of the macro took 24 minutes and its planted faults 3 minutes, and the block configurations of mirror4 and ocb2 under a minute each. The chain decks run with ngspice's trtol at 3 for their XSPICE devices in place of the 1 that ngspice forces, which takes two thirds of the time points for the same codes and unrounded counts as a reltol=1e-4 reference (`doc/settings.md`, `make settings`). A trtol of 7 took less again but made the comparator decide wrongly at the ff corners.
 
-Runs too long for CI are make targets whose logs under `runs/` are the record, misses included: `make mismatch` and `make crossings` (above), and at every corner `make wake3` (a third frame after power-down), `make overrange` (a 10.5 uA frame followed by a 5 uA frame) and `make clock_stopped` (power-down with CLK stopped). The last three were run on the design before the mismatch resize (schematic), where the first frame after power-down matched the third at every corner, the 5 uA frame after an over-range frame was within 1 code of ideal, and the first frame after a power-down through a stopped clock matched the next. They have not been run on the present design.
+| Bench | Runs | Core-minutes | Longest run, minutes |
+|---|---|---|---|
+| wake | 10 | 63.8 | 12.7 |
+| conv | 25 | 56.1 | 4.0 |
+| model | 5 | 46.2 | 8.0 |
+| path_dc | 15 | 21.9 | 1.9 |
+| flow | 1 | 2.1 | 2.1 |
+| opamp_loop, ocb_loop, fe_rin, pd, logic, reset | 63 | 4.7 | 0.6 |
+
+A run's core-minutes are its wall time from its deck to the end of its log, one ngspice thread each, read from the run folders of that CI run. The model bench runs its two conversions and two block decks at a time, so its figure is the CPU time that it prints (`cpu_minutes`). The planted mirror4 fault now fails a row of the project's own at tt (`inl_model_tt`), so it costs one model run rather than five.
+
+Runs too long for CI are make targets whose logs under `runs/` are the record, misses included: `make mismatch` and `make crossings` (above), and at every corner `make wake3` (a third frame after power-down), `make overrange` (a 10.5 uA frame followed by a 5 uA frame) and `make clock_stopped` (power-down with CLK stopped). The last three were run at every corner on the present design at xtrtol 3: the first frame after power-down reads the third frame's code at four corners and one code high at ff_hot_lv, the 10.5 uA frame reads 255 with OVR and the 5 uA frame after it is within 1 code of ideal, and the first frame after a power-down through a stopped clock matches the next, at every corner. Each log prints the unrounded count of every rundown beside the codes.
 
 ## Tools
 

@@ -178,7 +178,7 @@ The project holds the code's sigma at 5 uA to 1.2 codes (`make mismatch`, tt, se
 - M2/M3 at twice the area (49.5/12.2) left the loop 45.6 degrees of margin at ss_cold_hv, under the 50 degrees that the front end keeps, and 1.75 times (46.3/11.4) left 49.5 degrees (ocb_loop, schematic). The larger gates load g2, where the MB follower sets a pole that the loop crosses near 7 MHz.
 - M2/M3 at 1.5 times the area (42.9/10.55, ocb2 redrawn, SIGNOFF PASS on its own configuration) kept 52.3 degrees on the extracted ocb2 and lowered the path's sigma by 11 % on the schematic (0.865 against 0.970 codes on the same 8 samples, `path_dc` with `runs/mismatch.toml`). On the extracted ocb2 and mirror4 the path read 1.42 codes over 9 samples, against 0.865 on the schematic over 8, a difference that so few samples cannot resolve (F = 2.7, p = 0.10). The change was not kept, because it cannot bring the conversion to 1.2 codes and costs 7 degrees of margin.
 
-The earlier reading that the extracted path adds half as much again is withdrawn. The extracted netlists keep every matched gate area, and the kit's threshold mismatch does not change when a device is split into fingers (mismatch note, "Extracted against schematic"). Over 30 new samples the extracted path reads 1.38 codes against 0.98 on the schematic (F = 2.0 on 29 and 29 degrees of freedom, p = 0.07 two-sided), so the question is still open, and the 100-sample pair (`make mismatch-path`) has not been run. The gain spreads alike on both netlists, while the offset at zero input spreads by 6.0 nA on the schematic against 9.3 nA extracted (p = 0.02), so any effect of extraction lies in the bias source against the cancel sink rather than in M2/M3 or the 4:1 units. At 3 uA the block lines add up to an analog sigma of 1.16 codes with the schematic path and 1.51 with the extracted one, and the conversion reads 1.38 between them. The unrounded count (1.32 codes), less the rundown and the op-amp level, puts the path near 1.21 codes. The rundown's line also grew over 100 samples, from 0.35 to 0.45 codes, and misses its budget row of 0.4.
+The earlier reading that the extracted path adds half as much again rested on 9 and 8 samples and is withdrawn. Over 100 samples on each netlist (`make mismatch-path`) the extracted path reads 1.37 codes against 1.05 on the schematic (F = 1.73 on 99 and 99 degrees of freedom, p = 0.007 two-sided), so extraction does add about 1.3 times in sigma, although the extracted netlists keep every matched gate area and the kit's threshold mismatch does not change when a device is split into fingers (mismatch note, "Extracted against schematic"). The gain spreads alike on both netlists (p = 0.40), while the offset at zero input spreads by 6.6 nA on the schematic against 9.4 nA extracted (p = 0.0005), so the effect lies in the bias source against the cancel sink and the PB leg rather than in M2/M3 or the 4:1 units, and its cause is not known. At 3 uA the block lines add up to an analog sigma of 1.21 codes with the schematic path and 1.51 with the extracted one, and the conversion reads 1.38 between them. The unrounded count (1.32 codes), less the rundown and the op-amp level, puts the path near 1.21 codes. The rundown's line also grew over 100 samples, from 0.35 to 0.45 codes, and misses its budget row of 0.4.
 
 The figures point to the path. With the rundown, op-amp and comparator at 0.62 codes together, the path may take 0.99 codes, against 1.21 to 1.38 codes measured. In the extracted path bench the gain spreads by 0.34 %, the ratio error of M2/M3 and the 4:1 units, which is 0.70 codes at 5 uA, and what remains (the bias source against the cancel sink, with the PB leg) is 0.83 codes. The two parts are correlated (0.63), so they do not simply add. The split by device group, scaled from 2 uA to 3 uA, ranks M2/M3 first (0.86 codes), then the 4:1 units (0.63), the front-end bias source (0.45) and the PB leg (0.42). Resizing the ratio devices is not open. M2/M3 cannot grow beyond 1.5 times their area for the loop margin, which bought 11 %, and mirror4's units must not grow, because its input node slews at I + Iin at wake-up.
 

@@ -39,27 +39,27 @@ The present front end biases M1 at I = 3 uA, so at 5 uA in M2/M3 and the 4:1 uni
 
 | Line | Figure | Run | Samples | Sigma (codes) | 95 % interval |
 |---|---|---|---|---|---|
-| Current path (ocb2, mirror4, bias) | `path_dc.isum_5u_codes` | extracted, `runs/mismatch_path_extracted.log` | 30 | 1.38 | 1.10 to 1.85 |
-| Current path | `path_dc.isum_5u_codes` | schematic, `runs/mismatch_path_schematic.log` | 30 | 0.98 | 0.78 to 1.32 |
+| Current path (ocb2, mirror4, bias) | `path_dc.isum_5u_codes` | extracted, `runs/mismatch_path_extracted.log` | 100 | 1.37 | 1.21 to 1.60 |
+| Current path | `path_dc.isum_5u_codes` | schematic, `runs/mismatch_path_schematic.log` | 100 | 1.05 | 0.92 to 1.22 |
 | Rundown 1:8 | `rundown_ratio.ird_codes` | `runs/mismatch_blocks.log` | 100 | 0.45 | 0.40 to 0.53 |
 | Op-amp level after reset | `opamp_offset.vos_codes` | `runs/mismatch_blocks.log` | 100 | 0.28 | 0.25 to 0.32 |
 | Comparator threshold | `comp_threshold.vth_codes` | commit 166257c | 30 | 0.31 | 0.25 to 0.42 |
 | Analog part, root sum of squares | | path extracted | | 1.51 | |
-| Analog part, root sum of squares | | path on the schematic | | 1.16 | |
+| Analog part, root sum of squares | | path on the schematic | | 1.21 | |
 | Quantization | | | | 0.29 | |
-| Code, root sum of squares | | path extracted | | 1.54 | |
-| Code, root sum of squares | | path on the schematic | | 1.19 | |
+| Code, root sum of squares | | path extracted | | 1.53 | |
+| Code, root sum of squares | | path on the schematic | | 1.25 | |
 | Conversion, unrounded count | `conv.rundown_count` | `runs/mismatch.log` | 100 | 1.32 | 1.16 to 1.53 |
 | Conversion, code | `conv.code` | `runs/mismatch.log` | 100 | 1.41 | 1.24 to 1.64 |
 | Conversion, analog part | code less quantization | `runs/mismatch.log` | 100 | 1.38 | 1.21 to 1.60 |
 
-The runs are `make mismatch` for the conversion, `make mismatch-blocks` for the rundown and the op-amp level (`signoff sim runs/mismatch.toml rundown_ratio opamp_offset --corner tt --samples 100 --seed 7 -j 2`), and for the extracted path `signoff sim runs/mismatch.toml path_dc --corner tt --at vhold=0.35 --samples 30 --seed 7 -j 2`, the first half of `make mismatch-path` with 30 samples. The schematic path is the same command with `--schematic`. It repeats the 0.98 codes of an earlier schematic run on the same seed, whose log was not kept.
+The runs are `make mismatch` for the conversion, `make mismatch-blocks` for the rundown and the op-amp level (`signoff sim runs/mismatch.toml rundown_ratio opamp_offset --corner tt --samples 100 --seed 7 -j 2`), and for the path `make mismatch-path`, whose two halves (`signoff sim runs/mismatch.toml path_dc --corner tt --at vhold=0.35 --samples 100 --seed 7`, extracted and with `--schematic`) were run side by side on 4 and 2 cores.
 
 The first 30 samples of the block run repeat the lines of commit 166257c exactly (0.35 and 0.25 codes), because the blocks and the seed are the same. Over 100 samples the rundown reads 0.45 codes and misses its budget row of 0.4 codes (`rundown_sigma`), and the op-amp level reads 0.28 codes against 0.3. The comparator line stays at 30 samples, because one threshold deck takes about 110 s of one core (the model bench's run at tt), and 100 samples would hold both cores for about 90 minutes.
 
-The unrounded count leaves out the comparator, and sqrt(1.32^2 + 0.31^2) = 1.36 codes agrees with the 1.38 codes of the code less quantization. The conversion lies between the two sums of the blocks, 1.19 codes with the path on the schematic and 1.54 with the path extracted, and within the sampling error of each. The count less the rundown and the op-amp level puts the path near 1.21 codes. The path is the largest line by far, and it is also the least certain, because neither netlist has more than 30 samples of it.
+The unrounded count leaves out the comparator, and sqrt(1.32^2 + 0.31^2) = 1.36 codes agrees with the 1.38 codes of the code less quantization. The conversion lies between the two sums of the blocks, 1.25 codes with the path on the schematic and 1.53 with the path extracted, and within the sampling error of the extracted one. The count less the rundown and the op-amp level puts the path near 1.21 codes. The path is the largest line by far.
 
-The path bench also prints the gain and the offset at zero input. Over the 30 extracted samples the gain spreads by 0.34 % (sigma 0.00085 on 0.25), which is the ratio error of M2/M3 and the 4:1 units, 0.70 codes at 5 uA where they carry 8 uA. The offset spreads by 9.3 nA, 0.95 codes. Taking the ratio part out of each sample leaves 0.83 codes for the bias source against the cancel sink and the PB leg. The two parts are correlated (0.63 over 30 samples), so some device moves both, and only a split by device group can assign it.
+The path bench also prints the gain and the offset at zero input. Over the first 30 extracted samples (an earlier run on the same seed) the gain spreads by 0.34 % (sigma 0.00085 on 0.25), which is the ratio error of M2/M3 and the 4:1 units, 0.70 codes at 5 uA where they carry 8 uA. The offset spreads by 9.3 nA, 0.95 codes. Taking the ratio part out of each sample leaves 0.83 codes for the bias source against the cancel sink and the PB leg. The two parts are correlated (0.63 over 30 samples), so some device moves both, and only a split by device group can assign it.
 
 ## Extracted against schematic
 
@@ -79,11 +79,11 @@ Area offers no mechanism for such a gap either. The extracted ocb2 and mirror4 k
 
 The kit draws one threshold shift per device, with a sigma proportional to 1/sqrt(W L), and has no other mismatch term for the four device types used here. Fingers of width W/n therefore average to the sigma of one device of width W. No instance carries `m=`, so no two devices share a draw.
 
-Over 30 samples on seed 7 with ocb2 and mirror4 extracted the path reads 1.38 codes (1.10 to 1.85), against 0.98 codes (0.78 to 1.32) over 30 samples on the schematic. The ratio of the variances is F = 1.99 on 29 and 29 degrees of freedom, which two equal sigmas exceed with a probability of 0.035, or 0.07 for a difference either way. The new samples therefore leave the question open rather than settle it, and since the matched areas are the same, a true difference would have to come from something other than area. The two netlists agree in the gain, whose sigma is 0.00085 extracted and 0.00081 on the schematic (F = 1.11, p = 0.78), and differ in the offset at zero input, 9.3 nA against 6.0 nA (F = 2.44, p = 0.02 for a difference either way). If extraction moves anything, it is the bias source against the cancel sink rather than the ratio devices, and that is where a longer pair of runs should look. The 100-sample runs on both netlists (`make mismatch-path`) were not made, because one path_dc deck takes about 92 s of one core, so the pair would hold both cores for about two and a half hours, and the conversion run held them for the first 98 minutes of the time available.
+Over 100 samples on seed 7 with ocb2 and mirror4 extracted the path reads 1.37 codes (1.21 to 1.60), against 1.05 codes (0.92 to 1.22) over 100 samples on the schematic (`make mismatch-path`). The ratio of the variances is F = 1.73 on 99 and 99 degrees of freedom, which two equal sigmas exceed either way with a probability of 0.007, so the extracted path does spread more, by about 1.3 times in sigma, not 1.5. The two netlists agree in the gain, whose sigma is 0.00084 extracted and 0.00077 on the schematic (F = 1.18, p = 0.40), and differ in the offset at zero input, 9.4 nA against 6.6 nA (F = 2.02, p = 0.0005). The ratio devices (M2/M3 and the 4:1 units) therefore spread the same on both netlists, and the difference lies in what sets the offset, the bias source against the cancel sink and the PB leg. Since the matched areas are the same, area does not explain it, and its cause is not known yet. The next run is the split by device group on the extracted netlists at 3 uA.
 
 ## What the front end may take
 
-For a code sigma of 1.2 codes the analog part may take sqrt(1.2^2 - 1/12) = 1.16 codes. The rundown, the op-amp level and the comparator take 0.62 codes together, which leaves 0.99 codes for the current path. The path reads 0.98 codes on the schematic and 1.38 codes extracted over 30 samples, and the conversion puts it near 1.21 codes, so the budget is not met at 3 uA. The allowance for the path has also shrunk, because the rundown's line grew from 0.35 to 0.45 codes with more samples.
+For a code sigma of 1.2 codes the analog part may take sqrt(1.2^2 - 1/12) = 1.16 codes. The rundown, the op-amp level and the comparator take 0.62 codes together, which leaves 0.99 codes for the current path. The path reads 1.05 codes on the schematic and 1.37 codes extracted over 100 samples, and the conversion puts it near 1.21 codes, so the budget is not met at 3 uA. The allowance for the path has also shrunk, because the rundown's line grew from 0.35 to 0.45 codes with more samples.
 
 The split by device group was taken on the 2 uA front end and has not been rerun at 3 uA. Scaled by the current that each group carries at 3 uA, with gm/Id held, it gives an estimate for each group:
 
@@ -96,7 +96,7 @@ The split by device group was taken on the 2 uA front end and has not been rerun
 | Cancel sink | 0.11 | 1.5 times the current on 1.5 times the area | 0.13 |
 | Whole path | 1.11 | | 1.24 |
 
-M2/M3 now run at 1.5 times the current density of the 2 uA design (W/L of 4 against 5.3 on the same area), where gm/Id is lower, so their line is overstated. The whole path still reads above the estimate extracted (1.38 codes) and near it in the conversion (1.21), so the table gives a ranking rather than a budget. M2/M3 lead, then the 4:1 units, and the bias source and the PB leg each take about half of M2/M3. M2/M3 cannot grow, because 1.75 times their area already leaves the loop under 50 degrees, and mirror4 must not grow, because its input node slews at I + Iin at wake-up.
+M2/M3 now run at 1.5 times the current density of the 2 uA design (W/L of 4 against 5.3 on the same area), where gm/Id is lower, so their line is overstated. The whole path still reads above the estimate extracted (1.37 codes) and near it in the conversion (1.21), so the table gives a ranking rather than a budget. M2/M3 lead, then the 4:1 units, and the bias source and the PB leg each take about half of M2/M3. M2/M3 cannot grow, because 1.75 times their area already leaves the loop under 50 degrees, and mirror4 must not grow, because its input node slews at I + Iin at wake-up.
 
 ## Mismatch run
 

@@ -49,11 +49,11 @@ The model bench runs two transistor conversions beside its block benches, at 5 a
 
 `count_diff` (5 uA) and `count_diff_9u` are the model's count minus the transistors', and project rows hold them within 0.3 count at every corner. The transistors' count is taken where OUT reaches the trip level, before the comparator decides, so it holds no decision lag, while x does. The bench therefore also prints `count_diff_level`, which leaves td / Tclk out of x and compares like with like.
 
-The codes bound the lag that the transistors show. A count of N means that decision N + 1, at N + 1/2 periods, was the first to trip, so the crossing plus the effective lag lies between N - 1/2 and N + 1/2. At tt and 5 uA (`signoff sim signoff/coqslope.toml model --corner tt`) the crossing is at 127.505 and the code is 127, so the effective lag there is at most -0.005 count, while the model's td is 0.115 count. At ss_cold the crossing is at 126.478 with code 127, so the lag is at least 0.022 count, and the model's td is 0.124 count. The model's td therefore reads late by up to about 0.12 count, which is within the rows but is the largest term in count_diff. The threshold bench reads Vth on a ramp that rises 0.15 mV (0.05 count) each cycle, so Vth itself is known to about that step.
+The codes bound the lag that the transistors show. A count of N means that decision N + 1, at N + 1/2 periods, was the first to trip, so the crossing plus the effective lag lies between N - 1/2 and N + 1/2. In the CI run of commit 1450b13, at ff_hot and 9 uA the crossing is at 231.436 and the code is 231, so the effective lag there is at most 0.064 count, while the model's td is 0.105 count and the model reads 232. At ss_cold and 5 uA the crossing is at 126.475 with code 127, so the lag there is at least 0.025 count. The model's td therefore reads late by up to about 0.05 count or more, which is within the rows but is the largest term in count_diff. The threshold bench reads Vth on a ramp that rises 0.15 mV (0.05 count) each cycle, so Vth itself is known to about that step.
 
 ## Effects left out
 
-Each effect below is not a term of x. The figures are from the model bench's runs at tt and ss_cold named above unless said otherwise.
+Each effect below is not a term of x. The figures are from the model bench's runs at tt and ss_cold while designing (`signoff sim signoff/coqslope.toml model --corner CORNER`), unless said otherwise.
 
 | Effect | Size | Why it is left out |
 |---|---|---|
@@ -82,32 +82,26 @@ The kit's res_high_po makes noise in `.noise`. In the model bench at tt, a 30.8 
 
 ## Results
 
-Each column is one run of `signoff sim signoff/coqslope.toml model --corner CORNER`, with the model's parameters from block benches on the extracted ocb2 and mirror4 and the other blocks as schematics. The transistor code is one conversion at 5 uA (`bench/conv.spice`) in the same run. The CI run of commit 8c4bf1c (`signoff run signoff/coqslope.toml`) gave the same figures at every corner, with 10.2 to 13.9 CPU-minutes a run.
+Each column is the model bench of the CI run of commit 1450b13 (`signoff run signoff/coqslope.toml`), with the model's parameters from block benches on the extracted ocb2 and mirror4 and the other blocks as schematics, and the chain decks at xtrtol 3. The transistor codes and counts are the two conversions of the same run.
 
 | Figure | Limit | tt | ss_cold | ff_hot | ss_cold_hv | ff_hot_lv |
 |---|---|---|---|---|---|---|
-| INL, endpoint fit (LSB) | 0.5 | 0.084 | 0.099 | 0.036 | 0.079 | 0.091 |
+| INL, endpoint fit (LSB) | 0.5 | 0.085 | 0.0995 | 0.036 | 0.079 | 0.093 |
 | DNL (LSB) | 0.5 | 0.002 | 0.002 | 0.001 | 0.002 | 0.002 |
 | Missing codes | 0 | 0 | 0 | 0 | 0 | 0 |
-| Model code at 5 uA | | 128 | 127 | 129 | 127 | 129 |
-| Transistor code at 5 uA | | 128 | 127 | 129 | 127 | 129 |
+| Model and transistor code at 5 uA | | 128, 128 | 127, 127 | 129, 129 | 127, 127 | 129, 129 |
 | Mid-scale difference (codes) | 1 | 0 | 0 | 0 | 0 | 0 |
-| Noise estimate (LSB rms) | 0.25, stretch | 0.073 | 0.068 | 0.076 | 0.058 | 0.090 |
-| CPU time of the run (minutes) | | 14.5 | 10.4 | 11.6 | 11.3 | 12.2 |
+| Model and transistor count at 5 uA | | 127.616, 127.504 | 126.582, 126.475 | 129.317, 129.211 | 126.784, 126.698 | 129.101, 128.963 |
+| count_diff at 5 uA (count) | 0.3 | 0.112 | 0.106 | 0.106 | 0.086 | 0.138 |
+| Model and transistor code at 9 uA | | 230, 230 | 229, 229 | 232, 231 | 229, 229 | 231, 231 |
+| count_diff at 9 uA (count) | 0.3 | 0.111 | 0.107 | 0.109 | 0.085 | 0.142 |
+| count_diff_level at 5 and 9 uA (count) | | -0.003, -0.005 | -0.018, -0.017 | 0.000, 0.004 | -0.007, -0.008 | -0.002, 0.002 |
+| Largest bend difference from the held sweep (nA) | | 0.003 | 0.002 | 0.004 | 0.001 | 0.023 |
+| Noise estimate at mid-scale (LSB rms) | 0.25, stretch | 0.073 | 0.068 | 0.076 | 0.058 | 0.090 |
+| Noise estimate at full scale (LSB rms) | | 0.078 | 0.073 | 0.080 | 0.065 | 0.094 |
+| CPU time of the run (minutes) | | 8.9 | 7.9 | 11.2 | 9.4 | 8.8 |
 
-The rundown at 5 uA in counts, term by term:
-
-| Term | tt | ss_cold | ff_hot | ss_cold_hv | ff_hot_lv |
-|---|---|---|---|---|---|
-| g Iin 128 / Ird | 127.841 | 127.797 | 127.804 | 127.807 | 127.722 |
-| Bend | 0.086 | 0.101 | 0.034 | 0.080 | 0.089 |
-| Offset | -0.600 | -1.614 | 1.139 | -1.369 | 1.032 |
-| Levels (Vth - Vreset) | -0.065 | -0.026 | -0.029 | 0.015 | -0.190 |
-| Injected charge | 0.239 | 0.201 | 0.264 | 0.158 | 0.311 |
-| Decision lag | 0.115 | 0.124 | 0.105 | 0.093 | 0.140 |
-| x | 127.616 | 126.582 | 129.317 | 126.784 | 129.104 |
-
-The noise splits into 0.030 to 0.031 LSB from the front end, 0.012 LSB from the rundown and 0.048 to 0.084 LSB from the comparator, which leads at every corner.
+The bend is at most 0.023 nA away from the one taken with SUM held by a source, a four-hundredth of a count at SUM, so the real integrator changes the model's transfer by nothing that the rows can see. The largest count difference without the lag, 0.018 count, is at ss_cold.
 
 ## Planted fault
 
