@@ -172,4 +172,4 @@ The project needs `signoff`, the sign-off command of this design flow, which run
 | tests/ | tests of the measurement code, the model and the plot script, `cases/` for inputs written here, `faults/` for planted faults |
 | signoff/ | the configurations, the copy of the locked limits and the pending list |
 | runs/ | the configurations and logs of the runs outside CI |
-| doc/ | the datasheet, the design review, design failures, the model, logic, mismatch and layout notes, and the PNGs |
+| doc/ | the datasheet, the design review, design failures, the model, logic, mismatch, transient settings and layout notes, and the PNGs |

@@ -54,7 +54,7 @@ The benches model the electrode as 10 Mohm in parallel with 50 pF from IIN to th
 
 ## Results
 
-Every figure in the tables below comes from the CI run of commit 8c4bf1c (`.ci/run` in a fresh clone with an empty HOME, which runs `signoff run` on each configuration in `signoff/`). In the macro's configuration the analog blocks are transistors. ocb2 and mirror4 are their extracted layouts, the other blocks are schematics with estimated wire loads, and the control logic is co-simulated from its RTL. We call this netlist "transistors, extracted front end" below. The table that signoff writes marks these rows "met on the schematic" because the configuration is of kind models, but the cells of every run hold ocb2 and mirror4 as extracted by Magic.
+Every figure in the tables below comes from the CI run of commit 1450b13 (`.ci/run` in a fresh clone with an empty HOME, which runs `signoff run` on each configuration in `signoff/`). In the macro's configuration the analog blocks are transistors. ocb2 and mirror4 are their extracted layouts, the other blocks are schematics with estimated wire loads, and the control logic is co-simulated from its RTL. We call this netlist "transistors, extracted front end" below. The table that signoff writes marks these rows "met on the schematic" because the configuration is of kind models, but the cells of every run hold ocb2 and mirror4 as extracted by Magic.
 
 The five corners are those of the specification's locked limits.
 
@@ -73,14 +73,14 @@ Each cell holds the worst figure at that corner over the inputs that the row swe
 | `rin` input resistance, worst to 10 kHz, 0, 1, 5 and 10 uA | at most 100 ohm | 35.4 | 27.9 | 47.6 | 21.0 | 57.2 | 57.2 ohm, ff_hot_lv, 0 uA | transistors, extracted front end |
 | `inl_path` current-path INL, endpoint fit, DC sweep | at most 0.1 % FS | 0.033 | 0.039 | 0.014 | 0.031 | 0.037 | 0.039 % FS, ss_cold | transistors, extracted front end |
 | `ocb_pm` front-end loop phase margin, with and without the electrode | at least 45 deg | 66.0 | 67.6 | 60.4 | 60.6 | 62.2 | 60.4 deg, ff_hot | transistors, extracted front end |
-| `opamp_pm` integrator op-amp phase margin over the output swing | at least 60 deg | 72.8 | 84.2 | 63.5 | 70.1 | 76.5 | 63.5 deg, ff_hot | transistors, extracted front end |
+| `opamp_pm` integrator op-amp phase margin over the output swing, SUM loaded as in the chain | at least 60 deg | 71.9 | 83.4 | 62.5 | 69.1 | 75.4 | 62.5 deg, ff_hot | transistors, extracted front end |
 | `conv_typ` conversion error at 2.5, 5 and 9 uA, typical | at most 2 codes | 0 | | | | | 0 codes | transistors, extracted front end |
 | `conv_corners` conversion error at 2.5, 5 and 9 uA | at most 4 codes | 0 | 1 | 1 | 1 | 1 | 1 code, every corner but tt | transistors, extracted front end |
 | `conv_mismatch` conversion error at 5 uA, 10 mismatch samples | at most 6 codes | 4 | | | | | 4 codes, sample 4 | transistors, extracted front end |
 | `wake` first frame 5 us after release against the settled code, 9 uA | at most 2 codes | 0 | 0 | 0 | 0 | 1 | 1 code, ff_hot_lv | transistors, extracted front end |
 | `ipd` power-down VDDA current, hold pin excluded | at most 200 nA | | | 109.2 | | | 109.2 nA, ff_hot | transistors, extracted front end |
 | `iact` active VDDA current over a frame, 2.5, 5 and 9 uA | at most 450 uA | 287.0 | | | | | 287.0 uA, 9 uA | transistors, extracted front end |
-| `inl_model` INL over the full range | at most 0.5 LSB | 0.084 | 0.099 | 0.036 | 0.079 | 0.091 | 0.099 LSB, ss_cold | model, from block benches on the extracted front end |
+| `inl_model` INL over the full range | at most 0.5 LSB | 0.085 | 0.0995 | 0.036 | 0.079 | 0.093 | 0.0995 LSB, ss_cold | model, from block benches on the extracted front end |
 | `dnl_model` DNL over the full range | at most 0.5 LSB | 0.002 | 0.002 | 0.001 | 0.002 | 0.002 | 0.002 LSB, ff_hot_lv | model, from block benches on the extracted front end |
 | `missing_model` missing codes | 0 | 0 | 0 | 0 | 0 | 0 | 0 | model, from block benches on the extracted front end |
 | `model_agree` model against transistors at mid-scale | at most 1 code | 0 | 0 | 0 | 0 | 0 | 0 codes (128, 127, 129, 127, 129 by both) | model, and transistors with extracted front end |
@@ -105,6 +105,12 @@ Drawing the other blocks can only add capacitance at the front end's nodes, so w
 | `ocb_pm_vhold` front-end loop phase margin, VHOLD 0.30 and 0.45 V | at least 50 deg | 65.9 | 67.5 | 60.4 | 60.4 | 62.2 |
 | `inl_path_vhold` current-path INL, VHOLD 0.30 and 0.45 V | at most 0.1 % FS | 0.047 | 0.049 | 0.032 | 0.040 | 0.059 |
 | `wake_low` wake-up at 2.5 uA | at most 2 codes | 0 | 0 | 0 | 0 | 1 |
+| `dump_level` DUMP below VCM, nothing dumped | 0.05 to 0.3 V | 0.178 | 0.160 | 0.195 | 0.196 | 0.160 |
+| `dump_gain_shift` path gain at VCM - 0.3 V against VCM | within 0.15 % | 0.031 | -0.055 | 0.028 | 0.027 | 0.091 |
+| `dump_offset_shift` path offset at VCM - 0.3 V against VCM | within 3 nA | 0.16 | 1.98 | 0.14 | 0.19 | 0.38 |
+| `count_diff` model's unrounded count less the transistors' at 5 uA (model and transistors) | within 0.3 count | 0.112 | 0.106 | 0.106 | 0.086 | 0.138 |
+| `count_diff_9u` the same at 9 uA | within 0.3 count | 0.111 | 0.107 | 0.109 | 0.085 | 0.142 |
+| `inl_model_tt` model INL at tt alone, the planted mirror4 fault's row | at most 0.5 LSB | 0.085 | | | | |
 
 The release-to-frame delay read by the wake benches is 4.97 us at every corner.
 
@@ -115,7 +121,7 @@ Each fault is a patch that signoff applies to a copy of the project, and each wa
 | Fault | Kind | Caught by |
 |---|---|---|
 | The DUMP divider without its power-down footer | circuit | `ipd`, 23.8 uA at ff_hot |
-| mirror4's cascode gate diode 1 um long in place of 4 um, in the schematic and the drawing | circuit, moves a model figure | `inl_model`, 0.62 to 1.44 LSB at the five corners |
+| mirror4's cascode gate diode 1 um long in place of 4 um, in the schematic and the drawing | circuit, moves a model figure | `inl_model_tt`, 0.835 LSB at tt |
 | ocb2's Cc drawn with its plates swapped | layout | LVS of the ocb2 configuration |
 | OVR loaded from bit 7 of the rundown count in place of bit 8 | logic | `logic_bench`, 982 failures |
 
@@ -133,7 +139,7 @@ The limits of these rows are the project's own.
 
 ## Area
 
-ocb2 and mirror4 are drawn, and their areas are the `CELL.area_um2` figures of the CI run of commit 8c4bf1c. The other blocks are not drawn yet, so their areas are estimates.
+ocb2 and mirror4 are drawn, and their areas are the `CELL.area_um2` figures of the CI run of commit 1450b13. The other blocks are not drawn yet, so their areas are estimates.
 
 | Block | Area (um^2) | Basis |
 |---|---|---|
@@ -158,13 +164,13 @@ The control logic's area is the die of the stock OpenROAD flow (`make flow`, cor
 
 ![Input resistance against frequency](rin.png)
 
-The curves are |Zin| from IIN to the hold node at 0 and 10 uA at the five corners, from the fe_rin runs of the CI run of commit 8c4bf1c (transistors, extracted front end), drawn by `make plots`. The resistance is flat up to about 1 kHz, where the compensation capacitor takes over, and it is highest at zero input hot at the low supply.
+The curves are |Zin| from IIN to the hold node at 0 and 10 uA at the five corners, from the fe_rin runs of the CI run of commit 1450b13 (transistors, extracted front end), drawn by `make plots`. The resistance is flat up to about 1 kHz, where the compensation capacitor takes over, and it is highest at zero input hot at the low supply.
 
 ## Wake-up
 
 ![First frames after power-down release](wake.png)
 
-The upper plot shows PD, BUSY and DRDY at tt, and the lower plot the code of each frame against the settled code at every corner, both at 9 uA from the wake runs of the CI run of commit 8c4bf1c (transistors, extracted front end). Frame 0 starts 4.97 us after the release. Only ff_hot_lv reads one code off in frame 0, against the specification's 2 codes. The integrator output is saved by the wake bench but not written to its data file, so it is not plotted.
+The upper plot shows PD, BUSY and DRDY at tt, and the lower plot the code of each frame against the settled code at every corner, both at 9 uA from the wake runs of the CI run of commit 1450b13 (transistors, extracted front end). Frame 0 starts 4.97 us after the release. Only ff_hot_lv reads one code off in frame 0, against the specification's 2 codes. The integrator output is saved by the wake bench but not written to its data file, so it is not plotted.
 
 ## Code error and linearity
 
@@ -172,7 +178,7 @@ The upper plot shows PD, BUSY and DRDY at tt, and the lower plot the code of eac
 
 ![INL and DNL against code](linearity.png)
 
-Both figures are from the model benches of the CI run of commit 8c4bf1c, one at each corner, with parameters from block benches on the extracted front end. The lines are the model's code error against the ideal round(Iin / 39.0625 nA), and the markers are the transistor conversions of the conv rows at 2.5, 5 and 9 uA and the model bench's own frame at 5 uA, which agrees with the model at every corner. The error is mostly the offset of the path and the levels, from -1.7 codes at ss_cold to +1.5 codes at ff_hot, with a gain 0.1 to 0.2 % low. The endpoint INL is the path's bow, at most 0.099 LSB, and the DNL is at most 0.002 LSB, because a dual-slope converter's code edges are set by the clock.
+Both figures are from the model benches of the CI run of commit 1450b13, one at each corner, with parameters from block benches on the extracted front end. The lines are the model's code error against the ideal round(Iin / 39.0625 nA), and the markers are the transistor conversions of the conv rows at 2.5, 5 and 9 uA and the model bench's own frames at 5 and 9 uA. The model's codes agree with those frames at every corner but one (232 against 231 at ff_hot and 9 uA), and its unrounded counts within 0.14 count. The error is mostly the offset of the path and the levels, from -1.7 codes at ss_cold to +1.5 codes at ff_hot, with a gain 0.1 to 0.2 % low. The endpoint INL is the path's bow, at most 0.0995 LSB, and the DNL is at most 0.002 LSB, because a dual-slope converter's code edges are set by the clock.
 
 ## Layout
 
@@ -182,8 +188,9 @@ Both figures are from the model benches of the CI run of commit 8c4bf1c, one at 
 
 ## Unmet figures and what was not run
 
-- The mismatch sigma at 5 uA is 1.45 codes over 30 samples on seed 7 (codes 125 to 130, `make mismatch`, ocb2 and mirror4 extracted), against the project's own target of 1.2 codes. The specification's row, 6 codes over the ten samples of CI, is met with 4 codes.
+- The mismatch sigma at 5 uA is 1.41 codes over 100 samples on seed 7 (codes 125 to 131, `make mismatch`, ocb2 and mirror4 extracted, run at xtrtol 7 with its first ten samples repeated at xtrtol 3), against the project's own target of 1.2 codes. The current path's budget line (1.37 codes extracted, 1.05 on the schematic, 100 samples each) and the rundown's (0.45 codes) also miss their budget rows. The specification's row, 6 codes over the ten samples of CI, is met with 4 codes.
 - bias, integ, rundown and strongarm are not drawn. They are simulated as schematics with estimated wire loads, and their areas above are estimates. The control logic is placed and routed by the flow on its own, and the chain co-simulates its RTL.
 - The noise figure is an estimate from .noise. It leaves out the latch's own noise and the correlation through the shared bias, and no transient noise run was made.
-- The long runs (a third frame after power-down, an over-range frame followed by a 5 uA frame, and power-down with the clock stopped) were last run on the schematic before the mismatch resize and have not been run on the present design.
+- The long runs (a third frame after power-down, an over-range frame followed by a 5 uA frame, and power-down with the clock stopped) are make targets outside CI. They were run on the present design at xtrtol 3 at every corner, and each met its row (`runs/wake3.log`, `runs/overrange.log`, `runs/clock_stopped.log`).
+- The chain decks run at xtrtol 3. The wake-up has a tight-tolerance reference at two of its ten points, and KLU was compared on the conversions only, so it stays off (`doc/settings.md`).
 - The shortest bench of each block was run at eight crossings of the supply, temperature and process ranges in the run recorded at commit f04630e (`make crossings`), and every row held. The worst input resistance there was 58.4 ohm (sf, 85 C, 1.62 V, 0 uA, VHOLD 0.45 V) and the worst front-end loop margin 59.7 deg (ff, -40 C, 1.98 V, VHOLD 0.30 V), both with ocb2 and mirror4 extracted.
