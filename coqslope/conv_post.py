@@ -51,11 +51,13 @@ def main():
     frame = int(sys.argv[2]) if len(sys.argv) > 2 else 0
     codes = frame_codes(run / name, vdd)
     counts = frame_counts(run / name.replace(".txt", "_out.txt"), vdd)
+    if len(counts) != len(codes):
+        raise ValueError(f"{len(counts)} rundowns against {len(codes)} completed frames, so counts and codes do not pair")
     for index, (_, code, over) in enumerate(codes):
         print(f"frame{index}_code = {code}")
     print_counts(counts)
     _, code, over = codes[frame]
-    count = counts[frame] if -len(counts) <= frame < len(counts) else None
+    count = counts[frame]
     if count is not None:
         print(f"rundown_count = {count:.4f}")
     print(f"code = {code}")

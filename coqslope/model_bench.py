@@ -223,31 +223,33 @@ def main():
     # TRANSISTOR CONVERSIONS, STARTED
     # Each conversion runs in a folder of its own beside the block benches, because the
     # frames set the bench's length.
+    # A bench that stops early kills every ngspice it started, so none is left running.
     name, source, required = CONVERSION
     conversions = {}
+    running = []
     try:
         for label in CONVERSION_CURRENTS:
             conversions[label] = start_deck(run / f"conv_{label}", name, source, {"iin": label}, header, netlist, root)
-        return model_run(run, header, netlist, root, vddd, temperature, conversions)
+        return model_run(run, header, netlist, root, vddd, temperature, conversions, running)
     finally:
-        for process, _ in conversions.values():
+        for process, _ in list(conversions.values()) + [(entry[2], entry[3]) for entry in running]:
             if process.poll() is None:
                 process.kill()
                 process.wait()
 
 
-def model_run(run, header, netlist, root, vddd, temperature, conversions):
+def model_run(run, header, netlist, root, vddd, temperature, conversions, running):
     # BLOCK BENCHES
     # Two at a time, beside the conversions.
     figures = {}
     waiting = list(DECKS)
-    running = []
     while waiting or running:
         while waiting and len(running) < BLOCK_DECKS_AT_ONCE:
             name, source, required, parameters = waiting.pop(0)
             running.append((name, required) + start_deck(run, name, source, parameters, header, netlist, root))
-        name, required, process, log = running.pop(0)
+        name, required, process, log = running[0]
         figures[name] = finish_deck(process, log, name, required)
+        running.pop(0)
     try:
         iin, integ = read_wrdata(run / "path_integ.txt", ["isum", "vsum"])
         held_iin, held = read_wrdata(run / "path_sweep.txt", ["isum"])
