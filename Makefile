@@ -123,10 +123,13 @@ $(LONG_RUNS): build layout
 
 # CROSSINGS
 # The shortest bench of each block once at the crossings of the specification's
-# ranges that the locked corners leave out. Every row is judged and printed, and a
-# miss is recorded in the log rather than stopping the run.
+# ranges that the locked corners leave out, then the wake-up at low input at the
+# locked corners and at the two hot, low-supply crossings where the front end
+# recovers slowest. Every row is judged and printed, and a miss is recorded in the
+# log rather than stopping the run.
 CROSSING_CORNERS := ff_cold_hv,ss_hot_lv,ss_cold_lowrc,ff_hot_highrc,sf_cold_hv,sf_hot_lv,fs_cold_hv,fs_hot_lv
 CROSSING_BENCHES := fe_rin ocb_loop path_dc opamp_loop opamp_offset rundown_ratio comp_threshold pd
+CROSSING_WAKE_CORNERS := tt,ss_cold,ff_hot,ss_cold_hv,ff_hot_lv,ss_hot_lv,tt_hot_lv
 CROSSINGS_OUT ?= build/signoff/coqslope-crossings
 
 .PHONY: crossings
@@ -136,9 +139,13 @@ crossings: build layout
 		signoff sim runs/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 3 \
 			--out $(CROSSINGS_OUT)/$$bench || status=1; \
 		cat $(CROSSINGS_OUT)/$$bench/spec/table.md || status=1; \
-	done; exit $$status ) 2>&1 | tee runs/crossings.log; status=$$?; \
+	done; \
+	signoff sim runs/crossings.toml wake --corner $(CROSSING_WAKE_CORNERS) --at iin=0,0.5u --samples 0 -j 4 \
+		--out $(CROSSINGS_OUT)/wake || status=1; \
+	cat $(CROSSINGS_OUT)/wake/spec/table.md || status=1; \
+	exit $$status ) 2>&1 | tee runs/crossings.log; status=$$?; \
 	echo "row,where,value,unit,netlist" > runs/crossings.values.csv; \
-	for bench in $(CROSSING_BENCHES); do \
+	for bench in $(CROSSING_BENCHES) wake; do \
 		tail -n +2 $(CROSSINGS_OUT)/$$bench/spec/values.csv >> runs/crossings.values.csv || status=1; \
 	done; exit $$status
 
