@@ -38,7 +38,7 @@ xclkgate clki cmpenb 0 0 VDDD VDDD CLKC sky130_fd_sc_hd__nor2_2
 iramp SUM 0 pwl(0 0 1.1u 0 1.101u -0.6u 2.1u -0.6u 2.101u 0 2.3u 0 2.301u 60n)
 
 * INTEGRATOR AND ITS LOADS
-xbias IREF VCM DUMP NB NC PB PC PD PD_B VDDA 0 bias
+xbias IREF VCM DUMP NB NC PB PC BHOLD PD PD_B VDDA 0 bias
 xrundown SUM DUMP RDS RDS_B NB NC VDDA 0 rundown
 xinteg SUM OUT VCM RST_B PD PD_B NB NC PB PC VDDA 0 integ
 xcmp OUT VCM CLKC DEC PD PD_B VDDA 0 strongarm

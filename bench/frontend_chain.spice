@@ -20,6 +20,6 @@ vhsrc hsrc 0 {vhold}
 rhold hsrc hold 1k
 
 * FRONT END
-xbias IREF VCM DUMP NB NC PB PC PD PD_B VDDA 0 bias
-xocb2 IIN hold IOUT PD PD_B NB NC PB PC VDDA 0 ocb2
+xbias IREF VCM DUMP NB NC PB PC BHOLD PD PD_B VDDA 0 bias
+xocb2 IIN hold IOUT PD PD_B NB NC PB PC BHOLD VDDA 0 ocb2
 xmirror4 IOUT SUM DUMP SIGS SIGS_B PD PD_B NB NC PB PC VDDA 0 mirror4

@@ -15,7 +15,7 @@ iiref 0 IREF 10u
 riref IREF 0 1G
 
 * BIAS AND MIRROR
-xbias IREF VCM DUMP NB NC PB PC PD PD_B VDDA 0 bias
+xbias IREF VCM DUMP NB NC PB PC BHOLD PD PD_B VDDA 0 bias
 xmirror4 IIN SUM DUMP SIGS SIGS_B PD PD_B NB NC PB PC VDDA 0 mirror4
 
 * INPUT AND OUTPUT

@@ -14,7 +14,7 @@ xinvpdb low 0 0 VDDD VDDD PD_B sky130_fd_sc_hd__inv_1
 .include spice/bias.spice
 iiref 0 IREF 10u
 riref IREF 0 1G
-xbias IREF VCM DUMP NB NC PB PC PD PD_B VDDA 0 bias
+xbias IREF VCM DUMP NB NC PB PC BHOLD PD PD_B VDDA 0 bias
 
 * HOLD
 .param vhold=0.35
@@ -24,7 +24,7 @@ rhold hsrc hold 1k
 * FRONT END
 * IOUT is held where mirror4's input diode holds it. In the chain it sits 0.29 to 0.78 V
 * below VDDA over the corners and the input range, and MC3 keeps over 0.4 V of Vds there.
-xocb2 IIN hold IOUT PD PD_B NB NC PB PC VDDA 0 ocb2
+xocb2 IIN hold IOUT PD PD_B NB NC PB PC BHOLD VDDA 0 ocb2
 vout IOUT 0 {vdd-0.5}
 
 .include bench/ocb_breaks.spice

@@ -7,7 +7,7 @@ vddd vddd 0 {vddd}
 * REFERENCE AND BIAS
 iref 0 iref 10u
 riref iref 0 1g
-xbias iref vcm dump nb nc pb pc pd pd_b vdda 0 bias
+xbias iref vcm dump nb nc pb pc bhold pd pd_b vdda 0 bias
 
 * CONTROLS
 * Awake and not clocked: PD and CLKC low, PD_B and RST_B high.
@@ -33,7 +33,7 @@ rhsrc hsrc hold 1k
 iel hold iin 5u
 rel iin hold 10meg
 cel iin hold 50p
-xocb2 iin hold feout pd pd_b nb nc pb pc vdda 0 ocb2
+xocb2 iin hold feout pd pd_b nb nc pb pc bhold vdda 0 ocb2
 xmirror feout sumd dump sigs sigs_b pd pd_b nb nc pb pc vdda 0 mirror4
 xrundown sumd dump rds rds_b nb nc vdda 0 rundown
 

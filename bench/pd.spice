@@ -27,8 +27,8 @@ rref2 iref2 0 1g
 rhold2 hold vhold2 1k
 rel2 iin2 hold 10meg
 cel2 iin2 hold 50p
-xbias2 iref2 vcm2 dump2 nb2 nc2 pb2 pc2 pdb pdbb sbias 0 bias
-xfe2 iin2 vhold2 feout2 pdb pdbb nb2 nc2 pb2 pc2 sfe 0 ocb2
+xbias2 iref2 vcm2 dump2 nb2 nc2 pb2 pc2 bhold2 pdb pdbb sbias 0 bias
+xfe2 iin2 vhold2 feout2 pdb pdbb nb2 nc2 pb2 pc2 bhold2 sfe 0 ocb2
 xmirror2 feout2 sum2 dump2 sel selb pdb pdbb nb2 nc2 pb2 pc2 smirror 0 mirror4
 xrundown2 sum2 dump2 sel selb nb2 nc2 srundown 0 rundown
 xinteg2 sum2 out2 vcm2 rstb pdb pdbb nb2 nc2 pb2 pc2 sinteg 0 integ

@@ -42,9 +42,8 @@ MVG3OFF = (1, 0.5, 1)           # xmvg3off
 MDOFF = (1, 0.5, 1)             # xmdoff
 MP1OFF = (1, 0.5, 1)            # xmp1off
 MG2OFF = (1, 0.5, 1)            # xmg2off
-MHSRC = (0.42, 20, 8)           # xmhsrc0-7 in series, W and L of each
-MHD = (2.4, 0.5, 1)             # xmhd
-MHN = (0.42, 1.4, 1)            # xmhn
+MHD = (0.84, 1, 1)              # xmhd
+MHN = (0.42, 16, 1)             # xmhn
 MHN1 = (1, 0.5, 1)              # xmhn1
 MHP1 = (1, 0.5, 1)              # xmhp1
 RC = 24                         # xrc, L um of a 0.35 um res_high_po
@@ -77,12 +76,12 @@ X_STRIP = 2.0                   # met3 from the sheet down to the X landings
 # track for both rows of channel C3, which spares c and p1 a spine. vg1 and vg3 are kept apart,
 # because vg3 carries M3's drain signal through MC3's gate capacitance.
 C1_TRACKS = ["vg1", "b", "ready_b", "vg3", "g2", "NB", "d"]                     # N1 above g2, N2 below
-C3_UPPER = ["d", "PD", "g2", "hmid", "b", "vg1", "ready_b", "vg3", "bhold"]     # from row N3
+C3_UPPER = ["d", "PD", "g2", "hmid", "b", "vg1", "ready_b", "vg3", "BHOLD"]     # from row N3
 C3_SHARED = ["c", "PD_B", "p1"]
-C3_LOWER = ["PC", "b", "vg1", "ready_b", "vg3", "bhold"]                        # from row PH
-C4_TRACKS = ["PB", "bhold", "PD_B"]
-SPINES = ["b", "PD_B", "g2", "bhold", "vg1", "ready_b", "vg3", "d"]
-PORTS_ON_TRACKS = ["VHOLD", "NB", "PD", "PD_B", "PB", "PC"]
+C3_LOWER = ["PC", "b", "vg1", "ready_b", "vg3", "BHOLD"]                        # from row PH
+C4_TRACKS = ["PB"]
+SPINES = ["b", "g2", "BHOLD", "vg1", "ready_b", "vg3", "d"]
+PORTS_ON_TRACKS = ["VHOLD", "NB", "PD", "PD_B", "PB", "PC", "BHOLD"]
 SPACE = {"met2": 140, "met3": 300, "met4": 300}
 
 
@@ -275,7 +274,6 @@ def draw(top, caps, caps_width, caps_height):
         return {name: bottom + pitch // 2 + (len(names) - 1 - index) * pitch for index, name in enumerate(names)}
 
     # VERTICAL PLAN
-    height_ps = dbu(MHSRC[0])
     height_pl = max(finger(device) for device in (MISRC, MRSRC, MR3SRC))
     height_ph = max(finger(device) for device in (MISCAS, MRCAS, MR3CAS, MP1, MP2, MP1OFF, MHP1, MRDYP))
     rpm = 1270                  # round Rc's body
@@ -285,10 +283,8 @@ def draw(top, caps, caps_width, caps_height):
     height_n1 = max(finger(device) for device in (M1, M1R, M3R, MHOLD, M2, M3, MC3))
     well_bottom = ring + dbu(WELL_SPACE)
     ntap_bottom = well_bottom + dbu(WELL_OVERLAP)
-    row_ps = ntap_bottom + ring + gap
-    ntap_c4 = row_ps + height_ps + depth + clear
-    c4 = tracks(C4_TRACKS, ntap_c4 + ring + clear)
-    row_pl = ntap_c4 + ring + clear + len(C4_TRACKS) * pitch + clear + depth
+    c4 = tracks(C4_TRACKS, ntap_bottom + ring + clear)
+    row_pl = ntap_bottom + ring + clear + len(C4_TRACKS) * pitch + clear + depth
     ntap_s4 = row_pl + height_pl + gap
     row_ph = ntap_s4 + ring + gap
     c3_bottom = row_ph + height_ph + depth + clear
@@ -411,8 +407,8 @@ def draw(top, caps, caps_width, caps_height):
                                            (MRDYN, False, "VSSA", "ready_b", "vg1"),
                                            (MVG1OFF, False, "VSSA", "vg1", "PD"),
                                            (MVG3OFF, False, "VSSA", "vg3", "PD"),
-                                           (MHN1, False, "bhold", "b", "PD"),
-                                           (MHD, True, "hmid", "bhold", "bhold"),
+                                           (MHN1, False, "BHOLD", "b", "PD"),
+                                           (MHD, True, "hmid", "BHOLD", "BHOLD"),
                                            (MHN, True, "VSSA", "hmid", "hmid")):
         device = n3.place("n", spec, lvt=lvt)
         for column, net in zip(device.columns, (source, drain)):
@@ -431,7 +427,7 @@ def draw(top, caps, caps_width, caps_height):
     ph = Row(top, x0, row_ph, "above", ntap_s4)
     pl = Row(top, x0, row_pl, "below", ntap_s4)
     mirror, mirror_rails, mirror_diode, mirror_out, mirror_gate = pair(ph, "p", MP1, MP2)
-    smalls = [(ph.place("p", MP1OFF), "VDDA", "p1", "PD_B"), (ph.place("p", MHP1), "bhold", "b", "PD_B")]
+    smalls = [(ph.place("p", MP1OFF), "VDDA", "p1", "PD_B"), (ph.place("p", MHP1), "BHOLD", "b", "PD_B")]
     for spec, cascode_spec, net, drain in ((MISRC, MISCAS, "isrc", "b"), (MRSRC, MRCAS, "rsrc", "vg1"),
                                            (MR3SRC, MR3CAS, "r3src", "vg3")):
         drain_column = size(spec)[1] + SD + SD // 2
@@ -464,15 +460,8 @@ def draw(top, caps, caps_width, caps_height):
                 wiring.drop(net, column.center().x, column.center().y, c3_lower[net])
         wiring.drop(gate, gate_x(device), device.gate.center().y, c3_lower[gate])
 
-    # ROW PS: HOLD STACK
-    ps = Row(top, x0, row_ps, "above", ntap_bottom)
-    stack = ps.add("p", *size(MHSRC), stack=True)
-    ps.to_rail(stack.columns[:1])
-    wiring.drop("bhold", stack.column_x(-1), stack.columns[-1].center().y, c4["bhold"])
-    wiring.drop("PD_B", gate_x(stack), stack.gate.center().y, c4["PD_B"])
-
     # EXTENT, WELL AND TAPS
-    rows = (n1, n2, n3, pl, ph, ps)
+    rows = (n1, n2, n3, pl, ph)
     inner = max(max(row.x for row in rows) - dbu(GAP) + gap + ring + dbu(WELL_OVERLAP) + dbu(WELL_SPACE),
                 caps_x + caps_width + dbu(COLLECTOR) + pitch)
     width = inner + ring
@@ -482,8 +471,7 @@ def draw(top, caps, caps_width, caps_height):
     well = rect(top, "nwell", ring + dbu(WELL_SPACE), well_bottom, width - ring - dbu(WELL_SPACE), well_top)
     nring = well.enlarged(-dbu(WELL_OVERLAP), -dbu(WELL_OVERLAP))
     guard_ring(top, "n", nring, ring)
-    for y in (ntap_c4, ntap_s4):
-        tap(top, "n", db.Box(nring.left + ring, y, nring.right - ring, y + ring))
+    tap(top, "n", db.Box(nring.left + ring, ntap_s4, nring.right - ring, ntap_s4 + ring))
     for row, bottom, upper in ((n1, ptap_c1, ptap_s1), (n3, ptap_s3, ptap_s2)):
         for x in row.dividers:
             tap(top, "p", db.Box(x, bottom + ring, x + ring, upper), metal=False)

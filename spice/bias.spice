@@ -1,4 +1,4 @@
-.subckt bias IREF VCM DUMP NB NC PB PC PD PD_B VDDA VSSA
+.subckt bias IREF VCM DUMP NB NC PB PC BHOLD PD PD_B VDDA VSSA
 
 * REFERENCE DIODE
 * Each eighth of the diode is two strings of two stacked devices, the same as the rundown
@@ -71,6 +71,20 @@ xmpbdiode2 pbmid PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.3
 xmpbdiode3 pbmid PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as above
 xmpboff PB PD_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ bus high in power-down
 
+* HOLD CURRENT OF THE FRONT END'S NODE B
+* IREF keeps flowing in power-down, so the diode's gate stays up and this copy of about 1/256
+* of it feeds the front end's hold replica awake and in power-down.
+xmbhs0 bhs1 IREF VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=1.03 l=16 ad=0.2987 as=0.2987 pd=2.61 ps=2.61  $ a quarter of a diode string's width, eight deep, 30 to 34 nA
+xmbhs1 bhs2 IREF bhs1 VSSA sky130_fd_pr__nfet_01v8_lvt w=1.03 l=16 ad=0.2987 as=0.2987 pd=2.61 ps=2.61  $ as above
+xmbhs2 bhs3 IREF bhs2 VSSA sky130_fd_pr__nfet_01v8_lvt w=1.03 l=16 ad=0.2987 as=0.2987 pd=2.61 ps=2.61  $ as above
+xmbhs3 bhs4 IREF bhs3 VSSA sky130_fd_pr__nfet_01v8_lvt w=1.03 l=16 ad=0.2987 as=0.2987 pd=2.61 ps=2.61  $ as above
+xmbhs4 bhs5 IREF bhs4 VSSA sky130_fd_pr__nfet_01v8_lvt w=1.03 l=16 ad=0.2987 as=0.2987 pd=2.61 ps=2.61  $ as above
+xmbhs5 bhs6 IREF bhs5 VSSA sky130_fd_pr__nfet_01v8_lvt w=1.03 l=16 ad=0.2987 as=0.2987 pd=2.61 ps=2.61  $ as above
+xmbhs6 bhs7 IREF bhs6 VSSA sky130_fd_pr__nfet_01v8_lvt w=1.03 l=16 ad=0.2987 as=0.2987 pd=2.61 ps=2.61  $ as above
+xmbhs7 bhp IREF bhs7 VSSA sky130_fd_pr__nfet_01v8_lvt w=1.03 l=16 ad=0.2987 as=0.2987 pd=2.61 ps=2.61  $ as above
+xmbhp bhp bhp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ not lvt, for its leakage at ff_hot
+xmbho BHOLD bhp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1:1, long so the replica's level leaves it saturated
+
 * VCM DIVIDER
 xrvcm0 VDDA vcm1 VSSA sky130_fd_pr__res_high_po w=0.35 l=30  $ ten equal units, 28 kohm each, tap at 0.7
 xrvcm1 vcm1 vcm2 VSSA sky130_fd_pr__res_high_po w=0.35 l=30
@@ -100,4 +114,5 @@ cwnb NB VSSA 100f  $ bus to every block
 cwnc NC VSSA 100f  $ bus to every block
 cwpb PB VSSA 100f  $ bus to every block
 cwpc PC VSSA 100f  $ bus to every block
+cwbhold BHOLD VSSA 30f  $ line to the front end
 .ends bias

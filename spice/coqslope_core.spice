@@ -1,8 +1,8 @@
 .subckt coqslope_core IIN VHOLD IREF CLK RST_N PD DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 OVR DRDY VDDA VSSA VDDD VSSD
 
 * ANALOG CHAIN
-xbias IREF VCM DUMP NB NC PB PC pda pdba VDDA VSSA bias
-xfe IIN VHOLD feout pda pdba NB NC PB PC VDDA VSSA ocb2
+xbias IREF VCM DUMP NB NC PB PC BHOLD pda pdba VDDA VSSA bias
+xfe IIN VHOLD feout pda pdba NB NC PB PC BHOLD VDDA VSSA ocb2
 xmirror feout SUM DUMP SIGS SIGS_B pda pdba NB NC PB PC VDDA VSSA mirror4
 xrundown SUM DUMP RDS RDS_B NB NC VDDA VSSA rundown
 xinteg SUM OUT VCM RST_B pda pdba NB NC PB PC VDDA VSSA integ

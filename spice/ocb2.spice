@@ -1,4 +1,4 @@
-.subckt ocb2 IIN VHOLD IOUT PD PD_B NB NC PB PC VDDA VSSA
+.subckt ocb2 IIN VHOLD IOUT PD PD_B NB NC PB PC BHOLD VDDA VSSA
 
 * INPUT STAGE
 xm1 b vg1 IIN VSSA sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ weak inversion, gm1 near I/(n UT)
@@ -87,20 +87,13 @@ xmdoff d ready_b VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=
 xmp1off p1 PD_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as above
 xmg2off g2 ready_b VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as above
 
-* B is held just below its working level in power-down, so Cc keeps most of its charge
-* and B never starts above its working level, which made M2 overshoot at wake-up. The
-* replica runs from VDDA through a long stack, about 0.1 uA at ff_hot, inside the power-down limit.
-xmhsrc0 hs1 PD_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ eight long devices in series set the hold current
-xmhsrc1 hs2 PD_B hs1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as above
-xmhsrc2 hs3 PD_B hs2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as above
-xmhsrc3 hs4 PD_B hs3 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as above
-xmhsrc4 hs5 PD_B hs4 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as above
-xmhsrc5 hs6 PD_B hs5 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as above
-xmhsrc6 hs7 PD_B hs6 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as above
-xmhsrc7 bhold PD_B hs7 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as above
-xmhd bhold bhold hmid VSSA sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ MD's density at the hold current, so B sits 0.11 to 0.22 V low
-xmhn hmid hmid VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ MN1's density at the hold current, long since that needs less than the least width
-xmhn1 b PD bhold VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, so its leakage out of B stays in picoamps
-xmhp1 b PD_B bhold VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as above
+* B is held 40 to 100 mV below its working level at zero input in power-down. Further down,
+* the loop stays open after the release until B has climbed back, and X runs up meanwhile.
+* Above it, M2 overshoots and pulls X down. The replica is fed from bias with a copy of IREF,
+* so its level does not move with the supply, and IREF must flow in power-down.
+xmhd BHOLD BHOLD hmid VSSA sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ MD's Vgs at the 30 to 34 nA hold current, sized with MHN over the corners
+xmhn hmid hmid VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ MN1's Vgs at the hold current, long since that needs less than the least width
+xmhn1 b PD BHOLD VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, so its leakage out of B stays in picoamps
+xmhp1 b PD_B BHOLD VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as above
 
 .ends ocb2

@@ -28,7 +28,7 @@ xrstinv cfl 0 0 VDDD VDDD RST_B sky130_fd_sc_hd__inv_2
 itest 0 SUM pwl(0 0 1.5u 0 1.501u 1.25u 14.3u 1.25u 14.301u 0)
 
 * INTEGRATOR AND ITS LOADS
-xbias IREF VCM DUMP NB NC PB PC PD PD_B VDDA 0 bias
+xbias IREF VCM DUMP NB NC PB PC BHOLD PD PD_B VDDA 0 bias
 xrundown SUM DUMP RDS RDS_B NB NC VDDA 0 rundown
 xinteg SUM OUT VCM RST_B PD PD_B NB NC PB PC VDDA 0 integ
 xcmp OUT VCM CLKC DEC PD PD_B VDDA 0 strongarm

@@ -21,7 +21,7 @@ xrstinv high 0 0 VDDD VDDD RST_B sky130_fd_sc_hd__inv_2
 
 * INTEGRATOR AND COMPARATOR
 * The probe source in series with the comparator's input carries the test signal.
-xbias IREF VCM DUMP NB NC PB PC PD PD_B VDDA 0 bias
+xbias IREF VCM DUMP NB NC PB PC BHOLD PD PD_B VDDA 0 bias
 xrundown SUM DUMP RDS RDS_B NB NC VDDA 0 rundown
 xinteg SUM OUT VCM RST_B PD PD_B NB NC PB PC VDDA 0 integ
 vprobe cin OUT dc 0 ac 1

@@ -39,8 +39,8 @@ xrdinv rdl 0 0 VDDD VDDD RDS_B sky130_fd_sc_hd__inv_2
 xrdbuf RDS_B 0 0 VDDD VDDD RDS sky130_fd_sc_hd__inv_2
 
 * CHAIN
-xbias IREF VCM DUMP NB NC PB PC PD PD_B VDDA 0 bias
-xocb2 IIN vholdpin feout PD PD_B NB NC PB PC VDDA 0 ocb2
+xbias IREF VCM DUMP NB NC PB PC BHOLD PD PD_B VDDA 0 bias
+xocb2 IIN vholdpin feout PD PD_B NB NC PB PC BHOLD VDDA 0 ocb2
 xmirror4 feout SUM DUMP SIGS SIGS_B PD PD_B NB NC PB PC VDDA 0 mirror4
 xrundown SUM DUMP RDS RDS_B NB NC VDDA 0 rundown
 xinteg SUM OUT VCM RST_B PD PD_B NB NC PB PC VDDA 0 integ

@@ -18,7 +18,7 @@ iref 0 IREF dc 10u ac 1
 riref IREF 0 1G
 
 * BIAS AND RUNDOWN
-xbias IREF VCM DUMP NB NC PB PC PD PD_B VDDA 0 bias
+xbias IREF VCM DUMP NB NC PB PC BHOLD PD PD_B VDDA 0 bias
 xrundown SUM DUMP RDS RDS_B NB NC VDDA 0 rundown
 vsum SUM 0 {0.7*vdd}
 

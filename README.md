@@ -7,7 +7,7 @@ coqslope is a current-input dual-slope ADC macro in SKY130 for the amperometric 
           |                           |
  IIN -----+--[ ocb2 ]-- I + Iin --[ mirror4 ]-- Iin/4 --+--> SUM or DUMP
                                    4:1, I/4 cancel       |
- IREF --[ bias ]-- NB NC PB PC, VCM, DUMP                |
+ IREF --[ bias ]-- NB NC PB PC BHOLD, VCM, DUMP          |
           +--[ rundown ]-- 1.25 uA sink ------------------+--> SUM or DUMP
                                                           |
                                              SUM --[ integ ]-- OUT
@@ -91,7 +91,7 @@ The datasheet (`doc/datasheet.md`) gives every row at each corner with the run t
 |---|---|---|
 | IIN | analog in | electrode current, 0 to 10 uA into the pin |
 | VHOLD | analog in | hold voltage, 0.30 to 0.45 V, 1 kohm source |
-| IREF | analog in | 10 uA reference into the pin, from a source of at least 1 Gohm |
+| IREF | analog in | 10 uA reference into the pin, from a source of at least 1 Gohm, awake and in power-down |
 | CLK | in | 10 MHz conversion clock |
 | RST_N | in | logic reset, active low, asserted asynchronously |
 | PD | in | power-down, active high, asserted asynchronously |

@@ -7,7 +7,7 @@ coqslope is a current-input dual-slope ADC macro in SKY130 for the amperometric 
           |                           |
  IIN -----+--[ ocb2 ]-- I + Iin --[ mirror4 ]-- Iin/4 --+--> SUM or DUMP
                                    4:1, I/4 cancel       |
- IREF --[ bias ]-- NB NC PB PC, VCM, DUMP                |
+ IREF --[ bias ]-- NB NC PB PC BHOLD, VCM, DUMP          |
           +--[ rundown ]-- 1.25 uA sink ------------------+--> SUM or DUMP
                                                           |
                                              SUM --[ integ ]-- OUT
@@ -20,7 +20,7 @@ coqslope is a current-input dual-slope ADC macro in SKY130 for the amperometric 
 
 A frame is 400 clock cycles (40 us). The integrator is reset for 14 cycles, integrates Iin/4 for 128 cycles and is then run down by 1.25 uA while the logic counts comparator decisions, up to 256 counts. The code is round(Iin / 39.0625 nA). A rundown that reaches 256 counts sets OVR and DOUT reads 255. DRDY is high for one cycle when DOUT and OVR are loaded at the end of every completed frame.
 
-When PD is asserted, every bias is cut, the integrator is held in reset, the comparator clock is stopped and IIN is switched to the hold pin. After PD is released, frame 0 starts on the 50th rising edge of CLK, which is 4.97 us after the release at 10 MHz. PD and RST_N assert asynchronously and release through a two-flop synchronizer. A frame cut by power-down loads neither DOUT nor DRDY.
+When PD is asserted, every bias is cut, the integrator is held in reset, the comparator clock is stopped and IIN is switched to the hold pin. The front end's node B is then held just below its working level by a replica fed with 1/256 of IREF, so IREF must keep flowing in power-down. After PD is released, frame 0 starts on the 50th rising edge of CLK, which is 4.97 us after the release at 10 MHz. PD and RST_N assert asynchronously and release through a two-flop synchronizer. A frame cut by power-down loads neither DOUT nor DRDY.
 
 ## Pins
 
@@ -46,7 +46,7 @@ When PD is asserted, every bias is cut, the integrator is held in reset, the com
 | Temperature | -40 | 27 | 85 | C |
 | Input current into IIN | 0 | | 10 | uA |
 | VHOLD, from a source of at most 1 kohm | 0.30 | 0.35 | 0.45 | V |
-| IREF, sourced into the pin | | 10 | | uA |
+| IREF, sourced into the pin, awake and in power-down | | 10 | | uA |
 | Resistance beside the IREF source | 1 | | | Gohm |
 | CLK frequency | | 10 | | MHz |
 

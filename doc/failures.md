@@ -195,3 +195,9 @@ With the XSPICE devices' trtol raised from 1 to 7 (`set xtrtol=7`), a conversion
 ## Model bench: the bend check stopped the planted fault's run
 
 The first model bench with the integrator in the bend sweep stopped unless that sweep agreed with the sweep at a held SUM within 2e-5 in gain. Under the planted mirror4 fault they differ by 2.5e-5, because the starved cascode no longer isolates the units from SUM's level, so the bench stopped without measuring the model's INL, and the fault was caught only by the bench's failure. The bench now requires the integrator to hold SUM within 5 mV of VCM, takes the path from the integrator's sweep, and prints the difference from the held sweep. Under the fault it reads an INL of 0.835 LSB at tt.
+
+## Front end: first frame after power-down at low input
+
+At 0 uA the first frame after power-down read 5 against 1 at ff_hot_lv and 8 against 1 at ss, 85 C, 1.62 V with high R and C (unrounded counts 4.55 and 8.19 against 1.30 and 1.17, wake bench, extracted ocb2). The hold replica ran from VDDA through eight long PMOS in series, so its current and B's hold level followed the supply, and B sat 0.21 and 0.23 V below its working level there. After the release MN1 carried too little to lift c above MB's threshold, so g2 stayed near 0 V and M2 stayed off for about 3 us while M1's 3 uA raised X by up to 64 mV. M2 and M3 returned that charge during frame 0. The recovery is slowest at low input, hot and at the low supply, where the loop gain is least, and the wake rows ran only at 2.5 and 9 uA.
+
+With B's hold forced by an ideal source in a scratch copy of the schematic, a hold from 60 mV below the working level up to the working level left frame 0 within 0.03 count of the settled frame at 0 uA (ff_hot_lv and ss, 85 C, 1.62 V), and a hold 30 mV above it read 0.2 count high. The replica is now fed with 1/256 of IREF from the bias block, which keeps flowing in power-down and does not move with the supply, and its two diodes were resized so that B sits 36 to 102 mV below its working level at zero input over the five corners and nine crossings, closest at ff, 85 C, 1.98 V with high R and C (an operating-point deck, extracted ocb2). The power-down current fell from 109 to 74 nA at ff_hot (pd bench).

@@ -30,7 +30,7 @@ ocb2 is drawn by `layout/ocb2.py`, which writes `build/layout/ocb2.gds` and rend
 
 The MIM capacitors fill a subcell of their own (`ocb2_caps`) above the devices. It holds 28 unit plates of 44.56 um in four columns on one met3 sheet, which is X. The eight units of Cc lie in the two rows nearest the devices and the 20 units of the X capacitors in the five rows above them. The schematic writes the same units, 32.0 and 80.0 pF at tt. The top plates of Cc are collected on met4 to b at the left, where b's spine arrives, and those of the X capacitors to VSSA at the right, next to the top of the guard ring. The sheet's parasitic to the substrate therefore lands on X and none of it on b. Each top plate is contacted through a 2 um met4 band across its middle (see Design failures, "Ocb2 layout: MIM top plates counted twice").
 
-Below the capacitors, six rows of devices lie between tap strips, which close a ring round each row with the block's guard ring.
+Below the capacitors, five rows of devices lie between tap strips, which close a ring round each row with the block's guard ring.
 
 | Row | Devices |
 |---|---|
@@ -39,41 +39,40 @@ Below the capacitors, six rows of devices lie between tap strips, which close a 
 | N3 | MB, Rc, MN1, MD and its header, a tap strip, the power-down NMOS including the vg3 pull-down |
 | PH | MP1 and MP2 in common centroid with dummies, the power-down PMOS, the cascodes MISCAS, MRCAS and MR3CAS, the ready detector's PMOS |
 | PL | the sources MISRC, MRSRC and MR3SRC side by side, each under its cascode |
-| PS | the eight-device hold stack |
 
-PH, PL and PS share one n-well with its own ring of taps. M1 and M1r share a 1.665 um finger at 12:5, the ratio of their currents, and M3r is a single 4.8 um finger next to MC3's 5 um fingers.
+PH and PL share one n-well with its own ring of taps. M1 and M1r share a 1.665 um finger at 12:5, the ratio of their currents, and M3r is a single 4.8 um finger next to MC3's 5 um fingers.
 
-Nets run on met2 straps and risers to met3 tracks in the channels between rows, and the nets that span channels run on met4 spines at the left. The rows on the two sides of a channel reach separate groups of tracks, so that risers never cross, and the script stops if metal of two nets comes closer than its spacing. Loop nodes lie between quiet tracks. c, p1 and PD_B each have one track that both rows of the channel between N3 and PH reach, so c and p1 need no spine, and Rc and MB sit at the left across that channel from MP2. vg1 and vg3 are never on neighbouring tracks or spines, because vg3 carries M3's drain signal through MC3's gate capacitance. Side by side they shared 16 fF in an earlier run of the script, and apart they share less than 1 fF. The ports are labelled in the top cell, and so are the inner nets b, c, d, g2, vg1, vg3, p1, s3, ready_b, bhold, hmid, isrc, rsrc, r3src and dtop.
+Nets run on met2 straps and risers to met3 tracks in the channels between rows, and the nets that span channels run on met4 spines at the left. The rows on the two sides of a channel reach separate groups of tracks, so that risers never cross, and the script stops if metal of two nets comes closer than its spacing. Loop nodes lie between quiet tracks. c, p1 and PD_B each have one track that both rows of the channel between N3 and PH reach, so none of the three needs a spine, and Rc and MB sit at the left across that channel from MP2. vg1 and vg3 are never on neighbouring tracks or spines, because vg3 carries M3's drain signal through MC3's gate capacitance. Side by side they shared 16 fF in an earlier run of the script, and apart they share less than 1 fF. The ports are labelled in the top cell, and so are the inner nets b, c, d, g2, vg1, vg3, p1, s3, ready_b, hmid, isrc, rsrc, r3src and dtop.
 
 Every device's W, L and finger count, Rc's length, the unit plate's side and the unit counts are constants at the top of the script. M2 and M3 are one common-centroid pair drawn from their two constants, and their drains are strapped to IIN and s3 right after the pair is placed, so a larger area or an exchange of M2 and M3 is a change of constants or of those two straps. The capacitor columns set the block's width, and row N1 ends 35 um short of it, which leaves room for a longer pair.
 
-`signoff/ocb2.toml` signs the block off alone at tt, ff_cold_hv (ff, 1.98 V, -40 C, low R and C) and ss_hot_lv (ss, 1.62 V, 85 C, high R and C). Its row is ocb2's own loop margin, from `bench/ocb2_loop.spice`, which biases ocb2 with the bias block, holds IOUT 0.5 V below VDDA near mirror4's input level and breaks the loop at d and at g2 as the chain's loop bench does, at 0 and 10 uA with and without the electrode. Its planted fault draws Cc's plates the other way round, with Cc moved to the upper rows on a met3 sheet of its own so that X's landing still meets the X sheet, and LVS catches it by the MIM's terminal order. The figures below are from `signoff run signoff/ocb2.toml -j 2`, which ended SIGNOFF PASS in 20 s, and the net capacitances from `signoff extract signoff/ocb2.toml ocb2`.
+`signoff/ocb2.toml` signs the block off alone at tt, ff_cold_hv (ff, 1.98 V, -40 C, low R and C) and ss_hot_lv (ss, 1.62 V, 85 C, high R and C). Its row is ocb2's own loop margin, from `bench/ocb2_loop.spice`, which biases ocb2 with the bias block, holds IOUT 0.5 V below VDDA near mirror4's input level and breaks the loop at d and at g2 as the chain's loop bench does, at 0 and 10 uA with and without the electrode. Its planted fault draws Cc's plates the other way round, with Cc moved to the upper rows on a met3 sheet of its own so that X's landing still meets the X sheet, and LVS catches it by the MIM's terminal order. The figures below are from `signoff run signoff/ocb2.toml`, which ended SIGNOFF PASS in 20 s, and the net capacitances from `signoff extract signoff/ocb2.toml ocb2`.
 
 | Figure | Value |
 |---|---|
-| Area (ocb2.area_um2) | 83127 um^2, 193 x 430 um |
+| Area (ocb2.area_um2) | 82150 um^2, 193 x 425 um |
 | DRC, KLayout and Magic | no violation |
-| LVS | 69 devices (54 after merging the parallel units and the series stack) and 11 ports match |
-| Extracted wiring (ocb2.wiring_fF) | 2937 fF |
+| LVS | 61 devices (47 after merging the parallel units) and 12 ports match |
+| Extracted wiring (ocb2.wiring_fF) | 2740 fF |
 | Planted fault, Cc's plates swapped | caught by lvs |
 
 | Net | Extracted wiring |
 |---|---|
 | X (IIN) | 1219 fF, of which 1092 fF to VSSA and 116 fF to b |
-| b | 175 fF, of which 116 fF to X |
-| c | 18 fF |
+| b | 176 fF, of which 116 fF to X |
+| c | 17 fF |
 | d | 47 fF |
-| g2 | 99 fF |
+| g2 | 100 fF |
 | vg1 | 63 fF |
-| vg3 | 64 fF |
-| p1 | 25 fF |
+| vg3 | 65 fF |
+| p1 | 24 fF |
 
 The first drawing carried 34 fF on c and 235 fF on b, and the redesigned schematic had estimated 40 fF on c and 60 fF on b before its estimates were removed.
 
 | Loop margin, worst case at each break | tt | ff_cold_hv | ss_hot_lv |
 |---|---|---|---|
-| Schematic, d and g2 | 65.7, 66.8 deg | 64.6, 61.6 deg | 62.7, 63.8 deg |
-| Extracted, d and g2 | 65.5, 66.8 deg | 64.7, 60.4 deg | 62.4, 63.8 deg |
+| Schematic, d and g2 | 65.9, 66.8 deg | 64.4, 61.5 deg | 62.8, 63.8 deg |
+| Extracted, d and g2 | 65.7, 66.5 deg | 64.4, 60.1 deg | 62.6, 63.8 deg |
 
 The schematic row is `signoff sim signoff/ocb2.toml ocb2_loop --corner tt,ff_cold_hv,ss_hot_lv --schematic`, and the extracted row the same without `--schematic`.
 
