@@ -332,3 +332,40 @@ The macro as signed off, with every row met at the five corners on the extracted
      - minor
      - Run again on the present design at xtrtol 3 (extracted ocb2 and mirror4) at the five corners, with the unrounded counts beside the codes. The first frame after power-down at 9 uA reads the same code as the third at four corners and one code high at ff_hot_lv (232 against 231, counts 231.41 and 231.15). The 10.5 uA frame reads 255 with OVR at every corner, and the 5 uA frame after it is 0 to 1 code off ideal. The first frame after a power-down through a stopped clock reads the same code as the next at every corner. A first pass at xtrtol 7 had read 21 for the over-range frame at ff_hot and 124 for the next frame at ff_hot_lv, which is how the wrong decisions of that setting were first seen.
      - ``make wake3`` (row wake_third_frame), ``make overrange`` (overrange_recovery) and ``make clock_stopped`` (clock_stopped_wake), each log under runs/
+   * - B9
+     - At 0 uA the first frame after power-down read 5 against 1 (ff_hot_lv), because the supply-fed hold left B 0.21 V low.
+     - serious
+     - Hold fed from 1/256 of IREF, B 36 to 102 mV low.
+     - wake; ``make crossings``
+
+Power-down hold change
+----------------------
+
+In power-down, node B of the front end is held by a replica of MD and MN1 through two small switches. The replica was fed from VDDA through eight long PMOS in series, whose current followed the supply. It is now fed by the bias block with about 1/256 of IREF (30 to 34 nA) through a pfet_01v8 mirror, awake and in power-down, and its two diodes were resized. The change was reviewed by a reviewer who was given only the requirements and the change, and who worked cases through it on the front end alone (bias, ocb2 and mirror4 with SUM held) and on the whole chain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - IREF off in power-down and back 0.43 us before the release (ff_hot_lv, 0.5 uA, whole chain, extracted ocb2). B sat at 0.53 V against its working level of 0.95 V, the loop closed 6.4 us after the release, and frame 0 read 33 against 14. The old hold, which did not need IREF, read 0.01 LSB in the same case (front end alone, schematic).
+     - serious
+     - No circuit change. IREF comes from the bench, and a hold that does not depend on it and does not follow the supply would need a self-biased nanoampere reference with its own start-up. IREF is an operating condition in power-down in the datasheet, which also gives the time that B needs after IREF comes up.
+     - hold_charge (B after the supplies and IREF ramp up with PD high) at the five corners
+   * - H2
+     - After a power-up with PD high, a release 500 us later read 16 against 11 (ss, -40 C, 1.62 V, low R and C, 0.5 uA, whole chain). B charges from 0 V at the hold current and was 0.42 V below its working level. The old hold read 0.06 LSB after 200 us at ff, 85 C, 1.98 V, high R and C and 0.01 LSB after 500 us at the same ss corner (front end alone).
+     - moderate
+     - The datasheet asks for the first DRDY after power-up to be discarded and gives the time that B needs to reach its hold level.
+     - hold_charge at the five corners
+   * - H3
+     - The comments gave the hold 10 to 60 mV below the working level and the copy of IREF 39 nA, where the runs read 36 to 102 mV and 29.5 to 34.1 nA.
+     - minor
+     - Comments corrected.
+     - none needed
+
+Cases that held: B's hold at zero input 36 to 102 mV below its working level at 14 combinations of process, supply, temperature and R and C, moved by under 0.05 mV by VHOLD, and 24 to 120 mV below over 30 mismatch samples at the two extremes, never above it; B forced by an ideal source down to 200 mV below its working level at ff_hot_lv and 250 mV below at ss, -40 C, 1.62 V, low R and C, with frame 0 within 0.17 LSB; a 1 to 60 us power-down after 10 uA released into 0 uA, with B at most 11.6 mV above its zero-input level and frame 0 within 0.006 LSB (front end alone), and 14 against 14 in the whole chain after a 2 us power-down at ff, 85 C, 1.98 V, high R and C; the mirror's output with 0.44 V of Vds against a Vdsat of 0.08 V at ss_cold; power-down current 69.3 to 74.3 nA at five hot corners; switch leakage into B awake under 1e-7 LSB; power-up with PD low, B at its working level 30 us after the ramp. Not run in the review: wake-up at the sf and fs corners, with mismatch or at 5 uA, and the loop margin after the change (CI runs it).

@@ -103,22 +103,23 @@ The datasheet (`doc/datasheet.md`) gives every row at each corner with the run t
 
 ## Mismatch
 
-The locked row allows 6 codes at 5 uA over the ten mismatch samples of CI, and the CI run above reads 4 codes at worst. The project also aims at a sigma of 1.2 codes over 100 samples on another seed (`make mismatch`), and misses it: the run reads 1.41 codes (95 % interval 1.24 to 1.64), codes 125 to 131 (`runs/mismatch.log`, ocb2 and mirror4 extracted). That run was made at xtrtol 7, before that setting was rejected, and its first ten samples read the same codes at xtrtol 3. The current path through ocb2 and mirror4 is the largest line of the budget: over 100 samples it reads 1.37 codes extracted and 1.05 codes on the schematic (`make mismatch-path`), a difference that the samples now show is real (p = 0.007) and that lies in the offset at zero input, not in the ratio devices. Its cause is not known yet. The budget, the device groups and the attempts so far are in `doc/mismatch.md` and `doc/failures.md`, and the rows stand in `signoff/pending` with their figures.
+The locked row allows 6 codes at 5 uA over the ten mismatch samples of CI, and the CI run above reads 4 codes at worst. The project also aims at a sigma of 1.2 codes over 100 samples on another seed (`make mismatch`), and misses it: the run reads 1.41 codes (95 % interval 1.24 to 1.64), codes 125 to 131 (`runs/mismatch.log`, ocb2 and mirror4 extracted). That run was made at xtrtol 7, before that setting was rejected, and its first ten samples read the same codes at xtrtol 3. The current path through ocb2 and mirror4 is the largest line of the budget: over 100 samples it reads 1.37 codes extracted and 1.05 codes on the schematic (`make mismatch-path`), a difference that the samples now show is real (p = 0.007) and that lies in the offset at zero input, not in the ratio devices. Its cause is not known yet. The budget, the device groups and the attempts so far are in `doc/mismatch.md` and `doc/failures.md`, and the rows stand in `signoff/pending` with their figures. These mismatch runs were made before the power-down hold of node B moved onto a copy of IREF, and were not repeated after it.
 
 ## Crossings
 
-`make crossings` runs the shortest bench of each block (fe_rin, ocb_loop, path_dc, opamp_loop, opamp_offset, rundown_ratio, comp_threshold and pd) once at eight crossings of the specification's ranges that the locked corners leave out: ff at -40 C and 1.98 V with low R and C, ss at 85 C and 1.62 V with high R and C, ss at -40 C and 1.62 V with low R and C, ff at 85 C and 1.98 V with high R and C, and sf and fs at -40 C, 1.98 V, low R and C and at 85 C, 1.62 V, high R and C. ocb2 and mirror4 are extracted. Every row held (`runs/crossings.log`):
+`make crossings` runs the shortest bench of each block (fe_rin, ocb_loop, path_dc, opamp_loop, opamp_offset, rundown_ratio, comp_threshold and pd) once at eight crossings of the specification's ranges that the locked corners leave out: ff at -40 C and 1.98 V with low R and C, ss at 85 C and 1.62 V with high R and C, ss at -40 C and 1.62 V with low R and C, ff at 85 C and 1.98 V with high R and C, and sf and fs at -40 C, 1.98 V, low R and C and at 85 C, 1.62 V, high R and C. It then runs the wake bench at 0 and 0.5 uA at the five locked corners and at ss and tt at 85 C, 1.62 V, high R and C, where the front end recovers from power-down most slowly (row `wake_low_input` of `runs/crossings.toml`). ocb2 and mirror4 are extracted. Every row held (`runs/crossings.log`):
 
 | Figure | Worst at the crossings | Where |
 |---|---|---|
 | Input resistance, over the input and the hold pin's range | 58.4 ohm | sf, 85 C, 1.62 V, 0 uA, VHOLD 0.45 V |
-| Front-end loop margin | 59.7 deg | ff, -40 C, 1.98 V, VHOLD 0.30 V |
+| Front-end loop margin | 59.6 deg | ff, -40 C, 1.98 V, VHOLD 0.30 V |
 | Current-path INL | 0.084 % FS | fs, 85 C, 1.62 V, VHOLD 0.30 V |
-| Integrator op-amp margin | 64.9 deg | fs, -40 C, 1.98 V |
-| Power-down VDDA current | 117.6 nA | ff, -40 C, 1.98 V |
+| Integrator op-amp margin | 63.9 deg | fs, -40 C, 1.98 V |
+| Power-down VDDA current | 74.3 nA | ff, 85 C, 1.98 V, high R and C |
 | Comparator threshold from VCM, and kick on OUT | -0.19 to +0.24 mV, at most 2.1 mV | fs at both crossings |
 | Rundown current | 1.2494 to 1.2503 uA | |
 | Op-amp level after reset | -0.16 to +0.23 mV | |
+| Wake-up at 0 and 0.5 uA, first frame against the settled one | 1 code, 0.09 count | ss_cold, 0.5 uA (12 against 11, counts 11.44 and 11.34) |
 
 ## Layout
 
@@ -152,7 +153,7 @@ A whole `.ci/run` from a fresh clone of commit 1450b13, with an empty HOME, took
 
 A run's core-minutes are its wall time from its deck to the end of its log, one ngspice thread each, read from the run folders of that CI run. The model bench runs its two conversions and two block decks at a time, so its figure is the CPU time that it prints (`cpu_minutes`). The planted mirror4 fault now fails a row of the project's own at tt (`inl_model_tt`), so it costs one model run rather than five.
 
-Runs too long for CI are make targets whose logs under `runs/` are the record, misses included: `make mismatch` and `make crossings` (above), and at every corner `make wake3` (a third frame after power-down), `make overrange` (a 10.5 uA frame followed by a 5 uA frame) and `make clock_stopped` (power-down with CLK stopped). The last three were run at every corner on the present design at xtrtol 3: the first frame after power-down reads the third frame's code at four corners and one code high at ff_hot_lv, the 10.5 uA frame reads 255 with OVR and the 5 uA frame after it is within 1 code of ideal, and the first frame after a power-down through a stopped clock matches the next, at every corner. Each log prints the unrounded count of every rundown beside the codes.
+Runs too long for CI are make targets whose logs under `runs/` are the record, misses included: `make mismatch` and `make crossings` (above), and at every corner `make wake3` (a third frame after power-down), `make overrange` (a 10.5 uA frame followed by a 5 uA frame) and `make clock_stopped` (power-down with CLK stopped). The last three were run at every corner on the present design at xtrtol 3: the first frame after power-down reads the third frame's code at every corner, the 10.5 uA frame reads 255 with OVR and the 5 uA frame after it is within 1 code of ideal, and the first frame after a power-down through a stopped clock matches the next, at every corner. Each log prints the unrounded count of every rundown beside the codes.
 
 ## Tools
 
