@@ -61,8 +61,10 @@ sim: build layout
 # CI
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# Every configuration runs even after one fails, so that one CI run shows them all.
+# Every configuration runs even after one fails, so that one CI run shows them all. The
+# figures not met yet are printed first.
 check: build test layout
+	@echo "signoff/pending:"; cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || status=1; \

@@ -25,30 +25,32 @@ At exactly 10 uA the ideal rundown ends on the 256th count, so full scale sits a
 - Input resistance of at most 58 ohm from DC to 10 kHz over 0 to 10 uA and the hold pin's range, on the extracted front end at every corner and crossing run
 - Current-path INL within 0.1 % of full scale at every corner and crossing tried
 - Bias current I = 3 uA in the front end, cancelled at SUM by a stacked sink of I/4
-- Power-down VDDA current of 109 nA at 85 C and the fast corner (118 nA at the worst crossing), with the front end's node B held near its working level so that the first frame after release is right
+- Power-down VDDA current of 74 nA at 85 C and the fast corner and at the worst crossing, most of it feeding the hold of the front end's node B, which a replica fed from a copy of IREF keeps 36 to 102 mV below its working level at zero input, so that the first frame 5 us after release reads the settled code at 0, 2.5 and 9 uA at every corner and within 1 code (0.09 count) at 0.5 uA at the corners and hot, low-supply crossings run
 - ocb2 and mirror4 drawn by klayout.db scripts, in common centroid with dummies and guard rings, and simulated as their extracted netlists in every row of the chain
 - A converter model whose parameters come from block benches at each corner, with the path's bend taken at the integrator's own virtual ground, and whose unrounded rundown count agrees with two transistor conversions (5 and 9 uA) within 0.14 count at every corner
 - Control logic placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd, with positive slack at the slow and fast corners
 
 ## Results
 
-Every figure below is from the CI run of commit 1450b13 (`.ci/run` in a fresh clone with an empty HOME, `signoff run` on each configuration, all three ending SIGNOFF PASS), with ocb2 and mirror4 simulated as their extracted netlists and the other blocks as schematics with estimated wire loads. The control logic is co-simulated. The five corners are those of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 85 C, low R and C), ss_cold_hv (ss, 1.98 V, -40 C, low R and C) and ff_hot_lv (ff, 1.62 V, 85 C, high R and C). Each figure is the worst over the inputs that the row sweeps, and the front-end figures are also the worst over VHOLD of 0.30, 0.35 and 0.45 V.
+Every figure below is from the CI run of commit 12da0b0 (`.ci/run` in a fresh clone with an empty HOME, `signoff run` on each configuration, all three ending SIGNOFF PASS), with ocb2 and mirror4 simulated as their extracted netlists and the other blocks as schematics with estimated wire loads. The control logic is co-simulated. The five corners are those of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 85 C, low R and C), ss_cold_hv (ss, 1.98 V, -40 C, low R and C) and ff_hot_lv (ff, 1.62 V, 85 C, high R and C). Each figure is the worst over the inputs that the row sweeps, and the front-end figures are also the worst over VHOLD of 0.30, 0.35 and 0.45 V.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_hv | ff_hot_lv |
 |---|---|---|---|---|---|---|
 | Conversion error at 2.5, 5 and 9 uA | 2 codes at tt, 4 codes | 0 | 1 | 1 | 1 | 1 |
 | Conversion error at 5 uA, 10 mismatch samples | 6 codes | 4 | | | | |
-| Wake-up: first frame against the settled code, 9 uA and 2.5 uA | 2 codes | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 1, 1 |
+| Wake-up: first frame against the settled code, 0, 2.5 and 9 uA | 2 codes | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| Largest unrounded count of frame 0 less the settled one, 2.5 and 9 uA | | 0.000 | -0.062 | -0.002 | -0.006 | +0.004 |
 | Release to frame 0 | | 4.97 us | 4.97 us | 4.97 us | 4.97 us | 4.97 us |
-| Input resistance, worst to 10 kHz, 0 to 10 uA | 100 ohm (80 ohm design margin) | 35.6 ohm | 28.1 ohm | 47.9 ohm | 21.3 ohm | 57.4 ohm |
+| Input resistance, worst to 10 kHz, 0 to 10 uA | 100 ohm (80 ohm design margin) | 35.6 ohm | 28.1 ohm | 47.9 ohm | 21.2 ohm | 57.4 ohm |
 | Current-path INL, endpoint fit | 0.1 % FS | 0.047 % | 0.049 % | 0.032 % | 0.040 % | 0.059 % |
-| Front-end loop phase margin, lower of the breaks at d and g2 | 45 deg (50 deg design margin) | 65.9 deg | 67.5 deg | 60.4 deg | 60.4 deg | 62.2 deg |
+| Front-end loop phase margin, lower of the breaks at d and g2 | 45 deg (50 deg design margin) | 65.9 deg | 67.5 deg | 60.4 deg | 60.3 deg | 62.2 deg |
 | Integrator op-amp phase margin, SUM loaded as in the chain | 60 deg | 71.9 deg | 83.4 deg | 62.5 deg | 69.1 deg | 75.4 deg |
 | DUMP below VCM, and the path's gain and offset at VCM - 0.3 V against VCM | 0.05 to 0.3 V, 0.15 %, 3 nA | 0.178 V, 0.031 %, 0.16 nA | 0.160 V, -0.055 %, 1.98 nA | 0.195 V, 0.028 %, 0.14 nA | 0.196 V, 0.027 %, 0.19 nA | 0.160 V, 0.091 %, 0.38 nA |
 | Active VDDA current over a frame, worst of 2.5, 5 and 9 uA | 450 uA | 287 uA | | | | |
-| Power-down VDDA current, hold pin excluded | 200 nA | | | 109 nA | | |
+| Power-down VDDA current, hold pin excluded | 200 nA | | | 74 nA | | |
+| B within 20 mV of its hold level after power-up with PD high (project's own) | 2 ms | 1.18 ms | 1.67 ms | 0.89 ms | 1.26 ms | 1.13 ms |
 
-The design margins are rows of the project's own (`rin_margin` and `ocb_pm_margin`, and the hold-pin rows `rin_vhold` and `ocb_pm_vhold` carry the same bars), because drawing the other blocks can only add capacitance at the front end's nodes. The 2.5 uA wake-up row and the DUMP window's rows are also the project's own. The DUMP rows keep mirror4's cascode saturated wherever its output is steered. Most of the power-down current holds the front end's node B just below its working level, so that the first frame after release is right.
+The design margins are rows of the project's own (`rin_margin` and `ocb_pm_margin`, and the hold-pin rows `rin_vhold` and `ocb_pm_vhold` carry the same bars), because drawing the other blocks can only add capacitance at the front end's nodes. The 2.5 uA wake-up row and the DUMP window's rows are also the project's own. The DUMP rows keep mirror4's cascode saturated wherever its output is steered. At 0 uA the wake-up codes are 0 or 1, so the unrounded counts are given at 2.5 and 9 uA, and the crossings run below adds 0.5 uA.
 
 The model rows come from the `model` bench, which simulates the block benches at each corner, computes the model's transfer from them and runs two transistor conversions, at 5 and 9 uA, beside them (`doc/model.md`). The unrounded count is the rundown's length to the trip level in clock periods, from the transistors' OUT and from the model's charge balance:
 
@@ -127,7 +129,7 @@ ocb2 and mirror4 are drawn, each by one klayout.db script in `layout/` on the de
 
 | Block | Area (CELL.area_um2) | Extracted wiring | Own row | Planted fault |
 |---|---|---|---|---|
-| ocb2 | 83,127 um^2 (193 x 430 um) | 2937 fF | loop margin 60.2 deg worst, at least 45 (tt, ff_cold_hv, ss_hot_lv) | Cc's plates swapped, caught by LVS |
+| ocb2 | 82,150 um^2 (193 x 425 um) | 2740 fF | loop margin 60.1 deg worst, at least 45 (tt, ff_cold_hv, ss_hot_lv) | Cc's plates swapped, caught by LVS |
 | mirror4 | 35,679 um^2 | 3650 fF | INL 0.017 % FS worst, at most 0.05 (tt, ss_cold, ff_hot), and the cancel sink's offset, -14.9 nA worst, within 20 nA | |
 
 The areas, wiring and rows are from the same CI run (`signoff run signoff/ocb2.toml` and `signoff run signoff/mirror4.toml`, both SIGNOFF PASS).
@@ -140,18 +142,18 @@ The areas, wiring and rows are from the same CI run (`signoff run signoff/ocb2.t
 
 `make sim` runs one conversion at 5 uA at the typical corner and prints its code. `make check` is what CI runs: it builds the co-simulation library, runs the measurement tests, draws the layouts and runs `signoff run` on every configuration in `signoff/`, each to its end, and fails if any did. `make reset-test` and `make flow` run the reset test and the logic flow alone, and `make plots` draws the datasheet's curves from the output of `signoff run signoff/coqslope.toml`.
 
-A whole `.ci/run` from a fresh clone of commit 1450b13, with an empty HOME, took 27.5 minutes on 8 cores of an otherwise idle machine (`/usr/bin/time`: 3.1 CPU-hours), against the 30 minutes aimed at. The spec check of the macro took 24 minutes and its planted faults 3 minutes, and the block configurations of mirror4 and ocb2 under a minute each. The chain decks run with ngspice's trtol at 3 for their XSPICE devices in place of the 1 that ngspice forces, which takes two thirds of the time points for the same codes and unrounded counts as a reltol=1e-4 reference (`doc/settings.md`, `make settings`). A trtol of 7 took less again but made the comparator decide wrongly at the ff corners.
+A whole `.ci/run` from a fresh clone of commit 12da0b0, with an empty HOME and nothing else running, took 43.9 minutes on 8 cores (`/usr/bin/time`: 4.9 CPU-hours), against the 30 minutes aimed at, which is missed and stands in `signoff/pending`. The spec check of the macro took 38.7 minutes and its planted faults 4.3 minutes, and the block configurations of mirror4 and ocb2 under a minute each. The locked wake-up row now runs at 0 uA as well as at 9 uA, which adds five chain runs of 3.4 to 4.3 minutes. The same runs also took longer than in the CI run of commit 1450b13 (27.5 minutes, 3.1 CPU-hours): the model bench printed 13.1 to 18.5 CPU-minutes a corner against 7.9 to 11.2 for the same figures, and the longest wake run took 18.9 minutes against 12.7. A single conversion at tt and 9 uA on its own took 211 s afterwards, against 196 s in the transient settings run. In that CI run the 2.5 uA wake-up row started last, after every locked row, so it now comes first among the project's rows. The effect of that order on the CI time has not been measured. The chain decks run with ngspice's trtol at 3 for their XSPICE devices in place of the 1 that ngspice forces, which takes two thirds of the time points for the same codes and unrounded counts as a reltol=1e-4 reference (`doc/settings.md`, `make settings`). A trtol of 7 took less again but made the comparator decide wrongly at the ff corners.
 
 | Bench | Runs | Core-minutes | Longest run, minutes |
 |---|---|---|---|
-| wake | 10 | 63.8 | 12.7 |
-| conv | 25 | 56.1 | 4.0 |
-| model | 5 | 46.2 | 8.0 |
-| path_dc | 15 | 21.9 | 1.9 |
-| flow | 1 | 2.1 | 2.1 |
-| opamp_loop, ocb_loop, fe_rin, pd, logic, reset | 63 | 4.7 | 0.6 |
+| wake | 15 | 113.4 | 18.9 |
+| conv | 25 | 75.5 | 5.0 |
+| model | 5 | 76.7 | 13.3 |
+| path_dc | 15 | 26.7 | 2.4 |
+| flow | 1 | 2.8 | 2.8 |
+| opamp_loop, ocb_loop, fe_rin, pd, hold_charge, logic, reset | 68 | 7.6 | 1.5 |
 
-A run's core-minutes are its wall time from its deck to the end of its log, one ngspice thread each, read from the run folders of that CI run. The model bench runs its two conversions and two block decks at a time, so its figure is the CPU time that it prints (`cpu_minutes`). The planted mirror4 fault now fails a row of the project's own at tt (`inl_model_tt`), so it costs one model run rather than five.
+A run's core-minutes are its wall time from its deck to the end of its log, one ngspice thread each, read from the run folders of that CI run. The model bench runs its two conversions and two block decks at a time, so its figure is the CPU time that it prints (`cpu_minutes`), and its longest run is wall time. The planted mirror4 fault fails a row of the project's own at tt (`inl_model_tt`), so it costs one model run rather than five.
 
 Runs too long for CI are make targets whose logs under `runs/` are the record, misses included: `make mismatch` and `make crossings` (above), and at every corner `make wake3` (a third frame after power-down), `make overrange` (a 10.5 uA frame followed by a 5 uA frame) and `make clock_stopped` (power-down with CLK stopped). The last three were run at every corner on the present design at xtrtol 3: the first frame after power-down reads the third frame's code at every corner, the 10.5 uA frame reads 255 with OVR and the 5 uA frame after it is within 1 code of ideal, and the first frame after a power-down through a stopped clock matches the next, at every corner. Each log prints the unrounded count of every rundown beside the codes.
 

@@ -76,7 +76,7 @@ The first drawing carried 34 fF on c and 235 fF on b, and the redesigned schemat
 
 The schematic row is `signoff sim signoff/ocb2.toml ocb2_loop --corner tt,ff_cold_hv,ss_hot_lv --schematic`, and the extracted row the same without `--schematic`.
 
-In the chain, with ocb2 extracted and mirror4 as its schematic, the figures below are from `signoff sim` of fe_rin, ocb_loop and path_dc at the five corners, and of pd at ff_hot. Each figure is the worst over the input currents and over VHOLD of 0.30, 0.35 and 0.45 V (the rows rin_vhold, ocb_pm_vhold and inl_path_vhold). The schematic column is the same with `--schematic`, on the schematic without estimated wire loads.
+In the chain, with ocb2 extracted and mirror4 as its schematic, the figures below are from `signoff sim` of fe_rin, ocb_loop and path_dc at the five corners, and of pd at ff_hot. They were taken on the drawing that still held the power-down hold stack (row PS), before the hold moved onto a copy of IREF. That change moved the block's own loop margins above by at most 0.3 degree and the power-down current to 74.3 nA, and the README gives the chain's figures on the present drawing. Each figure is the worst over the input currents and over VHOLD of 0.30, 0.35 and 0.45 V (the rows rin_vhold, ocb_pm_vhold and inl_path_vhold). The schematic column is the same with `--schematic`, on the schematic without estimated wire loads.
 
 | Figure | Corner | Schematic | Extracted |
 |---|---|---|---|
