@@ -25,7 +25,7 @@ At exactly 10 uA the ideal rundown ends on the 256th count, so full scale sits a
 - Input resistance of at most 58 ohm from DC to 10 kHz over 0 to 10 uA and the hold pin's range, on the extracted front end at every corner and crossing run
 - Current-path INL within 0.1 % of full scale at every corner and crossing tried
 - Bias current I = 3 uA in the front end, cancelled at SUM by a stacked sink of I/4
-- Power-down VDDA current of 74 nA at 85 C and the fast corner and at the worst crossing, most of it feeding the hold of the front end's node B, which a replica fed from a copy of IREF keeps 36 to 102 mV below its working level at zero input, so that the first frame 5 us after release reads the settled code at 0, 2.5 and 9 uA at every corner and within 1 code (0.09 count) at 0.5 uA at the corners and hot, low-supply crossings run
+- Power-down VDDA current of 74 nA at 85 C and the fast corner and at the worst crossing, most of it for the hold that keeps the front end's node B 36 to 102 mV below its working level from a copy of IREF, so that the first frame 5 us after release reads the settled code at 0, 2.5 and 9 uA at every corner, and within 1 code at 0.5 uA at the corners and hot, low-supply crossings run, once a frame has completed since power-up
 - ocb2 and mirror4 drawn by klayout.db scripts, in common centroid with dummies and guard rings, and simulated as their extracted netlists in every row of the chain
 - A converter model whose parameters come from block benches at each corner, with the path's bend taken at the integrator's own virtual ground, and whose unrounded rundown count agrees with two transistor conversions (5 and 9 uA) within 0.14 count at every corner
 - Control logic placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd, with positive slack at the slow and fast corners

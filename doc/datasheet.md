@@ -22,6 +22,8 @@ A frame is 400 clock cycles (40 us). The integrator is reset for 14 cycles, inte
 
 When PD is asserted, every bias is cut, the integrator is held in reset, the comparator clock is stopped and IIN is switched to the hold pin. Only the hold of the front end's node B keeps running, a replica fed with 1/256 of IREF that keeps B just below its working level, so IREF must keep flowing in power-down. After PD is released, frame 0 starts on the 50th rising edge of CLK, which is 4.97 us after the release at 10 MHz. PD and RST_N assert asynchronously and release through a two-flop synchronizer. A frame cut by power-down loads neither DOUT nor DRDY.
 
+After power-up the first frame can read wrong, whether PD is low or high during the ramp, because node B of the front end starts at 0 V and the power-down hold charges it slowly. With PD high, the hold brings B within 20 mV of its level 0.9 to 1.7 ms after the supplies and IREF are up (row hold_charge at the five corners, CI run of commit 12da0b0), and it needs up to as long again after IREF has been off in power-down. Discard the first DRDY after power-up. The wake-up figures apply to a power-down entered after a completed frame.
+
 ## Pins
 
 | Pin | Direction | Function |
