@@ -1,4 +1,4 @@
-front end's node B after power-up in power-down
+front end node B after power-up with PD high
 
 * SUPPLIES AND REFERENCE, RAMPED FROM ZERO
 vvdda VDDA 0 pwl(0 0 10u {vdd})
