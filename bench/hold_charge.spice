@@ -18,7 +18,6 @@ xinvsigsb high 0 0 VDDD VDDD SIGS_B sky130_fd_sc_hd__inv_1
 * HOLD AND ELECTRODE
 vhsrc hsrc 0 0.35
 rhold hsrc hold 1k
-iel hold IIN 0
 rel IIN hold 10Meg
 cel IIN hold 50p
 
