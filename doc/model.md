@@ -49,7 +49,7 @@ The model bench runs two transistor conversions beside its block benches, at 5 a
 
 `count_diff` (5 uA) and `count_diff_9u` are the model's count minus the transistors', and project rows hold them within 0.3 count at every corner. The transistors' count is taken where OUT reaches the trip level, before the comparator decides, so it holds no decision lag, while x does. The bench therefore also prints `count_diff_level`, which leaves td / Tclk out of x and compares like with like.
 
-The codes bound the lag that the transistors show. A count of N means that decision N + 1, at N + 1/2 periods, was the first to trip, so the crossing plus the effective lag lies between N - 1/2 and N + 1/2. In the CI run of commit 1450b13, at ff_hot and 9 uA the crossing is at 231.436 and the code is 231, so the effective lag there is at most 0.064 count, while the model's td is 0.105 count and the model reads 232. At ss_cold and 5 uA the crossing is at 126.475 with code 127, so the lag there is at least 0.025 count. The model's td therefore reads late by up to about 0.05 count or more, which is within the rows but is the largest term in count_diff. The threshold bench reads Vth on a ramp that rises 0.15 mV (0.05 count) each cycle, so Vth itself is known to about that step.
+The codes bound the lag that the transistors show. A count of N means that decision N + 1, at N + 1/2 periods, was the first to trip, so the crossing plus the effective lag lies between N - 1/2 and N + 1/2. In the CI run of commit 12da0b0, at ff_hot and 9 uA the crossing is at 231.436 and the code is 231, so the effective lag there is at most 0.064 count, while the model's td is 0.105 count and the model reads 232. At ss_cold and 5 uA the crossing is at 126.475 with code 127, so the lag there is at least 0.025 count. The model's td therefore reads late by up to about 0.05 count or more, which is within the rows but is the largest term in count_diff. The threshold bench reads Vth on a ramp that rises 0.15 mV (0.05 count) each cycle, so Vth itself is known to about that step.
 
 ## Effects left out
 
@@ -82,7 +82,7 @@ The kit's res_high_po makes noise in `.noise`. In the model bench at tt, a 30.8 
 
 ## Results
 
-Each column is the model bench of the CI run of commit 1450b13 (`signoff run signoff/coqslope.toml`), with the model's parameters from block benches on the extracted ocb2 and mirror4 and the other blocks as schematics, and the chain decks at xtrtol 3. The transistor codes and counts are the two conversions of the same run.
+Each column is the model bench of the CI run of commit 12da0b0 (`signoff run signoff/coqslope.toml`), with the model's parameters from block benches on the extracted ocb2 and mirror4 and the other blocks as schematics, and the chain decks at xtrtol 3. The transistor codes and counts are the two conversions of the same run.
 
 | Figure | Limit | tt | ss_cold | ff_hot | ss_cold_hv | ff_hot_lv |
 |---|---|---|---|---|---|---|
@@ -99,7 +99,7 @@ Each column is the model bench of the CI run of commit 1450b13 (`signoff run sig
 | Largest bend difference from the held sweep (nA) | | 0.003 | 0.002 | 0.004 | 0.001 | 0.023 |
 | Noise estimate at mid-scale (LSB rms) | 0.25, stretch | 0.073 | 0.068 | 0.076 | 0.058 | 0.090 |
 | Noise estimate at full scale (LSB rms) | | 0.078 | 0.073 | 0.080 | 0.065 | 0.094 |
-| CPU time of the run (minutes) | | 8.9 | 7.9 | 11.2 | 9.4 | 8.8 |
+| CPU time of the run (minutes) | | 15.0 | 13.1 | 18.5 | 15.9 | 14.4 |
 
 The bend is at most 0.023 nA away from the one taken with SUM held by a source, a four-hundredth of a count at SUM, so the real integrator changes the model's transfer by nothing that the rows can see. The largest count difference without the lag, 0.018 count, is at ss_cold.
 
