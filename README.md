@@ -142,7 +142,7 @@ The areas, wiring and rows are from the same CI run (`signoff run signoff/ocb2.t
 
 `make sim` runs one conversion at 5 uA at the typical corner and prints its code. `make check` is what CI runs: it builds the co-simulation library, runs the measurement tests, draws the layouts and runs `signoff run` on every configuration in `signoff/`, each to its end, and fails if any did. `make reset-test` and `make flow` run the reset test and the logic flow alone, and `make plots` draws the datasheet's curves from the output of `signoff run signoff/coqslope.toml`.
 
-A whole `.ci/run` from a fresh clone of commit 12da0b0, with an empty HOME and nothing else running, took 43.9 minutes on 8 cores (`/usr/bin/time`: 4.9 CPU-hours), against the 30 minutes aimed at, which is missed and stands in `signoff/pending`. The spec check of the macro took 38.7 minutes and its planted faults 4.3 minutes, and the block configurations of mirror4 and ocb2 under a minute each. The locked wake-up row now runs at 0 uA as well as at 9 uA, which adds five chain runs of 3.4 to 4.3 minutes. The same runs also took longer than in the CI run of commit 1450b13 (27.5 minutes, 3.1 CPU-hours): the model bench printed 13.1 to 18.5 CPU-minutes a corner against 7.9 to 11.2 for the same figures, and the longest wake run took 18.9 minutes against 12.7. A single conversion at tt and 9 uA on its own took 211 s afterwards, against 196 s in the transient settings run. In that CI run the 2.5 uA wake-up row started last, after every locked row, so it now comes first among the project's rows. The effect of that order on the CI time has not been measured. The chain decks run with ngspice's trtol at 3 for their XSPICE devices in place of the 1 that ngspice forces, which takes two thirds of the time points for the same codes and unrounded counts as a reltol=1e-4 reference (`doc/settings.md`, `make settings`). A trtol of 7 took less again but made the comparator decide wrongly at the ff corners.
+A whole `.ci/run` from a fresh clone of commit 12da0b0, with an empty HOME and nothing else running, took 43.9 minutes on 8 cores (`/usr/bin/time`: 4.9 CPU-hours), against the 30 minutes aimed at, which is missed and stands in `signoff/pending`. The spec check of the macro took 38.7 minutes and its planted faults 4.3 minutes, and the block configurations of mirror4 and ocb2 under a minute each. The locked wake-up row now runs at 0 uA as well as at 9 uA, which adds five chain runs of 3.4 to 4.3 minutes. The same runs also took longer than in the CI run of commit 1450b13 (27.5 minutes, 3.1 CPU-hours): the model bench printed 13.1 to 18.5 CPU-minutes a corner against 7.9 to 11.2 for the same figures, and the longest wake run took 18.9 minutes against 12.7. A single conversion at tt and 9 uA on its own took 211 s afterwards, against 196 s in the transient settings run. In that CI run the 2.5 uA wake-up row started last, after every locked row, so it now comes first among the project's rows. A second `.ci/run`, on commit 70f2f2e with that order, took 44.8 minutes (5.5 CPU-hours) and gave the same figures in every row. That row's runs started at 32 minutes instead of 31, because the locked rows' runs fill the machine until then, and the longest wake run took 23.7 minutes and the model bench 16.4 to 22.2 CPU-minutes a corner, so the machine ran slower still, and the order's effect cannot be read from the two runs. The chain decks run with ngspice's trtol at 3 for their XSPICE devices in place of the 1 that ngspice forces, which takes two thirds of the time points for the same codes and unrounded counts as a reltol=1e-4 reference (`doc/settings.md`, `make settings`). A trtol of 7 took less again but made the comparator decide wrongly at the ff corners.
 
 | Bench | Runs | Core-minutes | Longest run, minutes |
 |---|---|---|---|
