@@ -34,9 +34,11 @@ vsum SUM 0 pwl(0 0 10u {0.7*vdd})
 run
 let b = v(xocb2.b)
 meas tran b_hold_v find b at=4m
+meas tran b_late find b at=3m
 let near = b_hold_v - 0.02
 meas tran t_near when b=$&near rise=1
 let hold_charge_us = t_near*1e6
-print b_hold_v hold_charge_us
+let drift_mv = (b_hold_v - b_late)*1e3
+print b_hold_v hold_charge_us drift_mv
 .endc
 .end

@@ -73,7 +73,7 @@ X_STRIP = 2.0                   # met3 from the sheet down to the X landings
 # TRACKS, TOP FIRST, AND SPINES, LEFT FIRST
 # Loop nets (b, d, p1, c, g2) lie between quiet ones, and the rows on either side of a channel
 # reach separate groups of tracks, so that their risers never cross. Only c, PD_B and p1 have one
-# track for both rows of channel C3, which spares c and p1 a spine. vg1 and vg3 are kept apart,
+# track for both rows of channel C3, which spares them a spine. vg1 and vg3 are kept apart,
 # because vg3 carries M3's drain signal through MC3's gate capacitance.
 C1_TRACKS = ["vg1", "b", "ready_b", "vg3", "g2", "NB", "d"]                     # N1 above g2, N2 below
 C3_UPPER = ["d", "PD", "g2", "hmid", "b", "vg1", "ready_b", "vg3", "BHOLD"]     # from row N3

@@ -87,7 +87,7 @@ xmdoff d ready_b VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=
 xmp1off p1 PD_B VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as above
 xmg2off g2 ready_b VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as above
 
-* B is held 40 to 100 mV below its working level at zero input in power-down. Further down,
+* B is held 36 to 102 mV below its working level at zero input in power-down. Further down,
 * the loop stays open after the release until B has climbed back, and X runs up meanwhile.
 * Above it, M2 overshoots and pulls X down. The replica is fed from bias with a copy of IREF,
 * so its level does not move with the supply, and IREF must flow in power-down.
